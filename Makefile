@@ -1,0 +1,59 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/dll.toml
+
+RTL := rtl/dll_lock_ctrl.sv rtl/dll_lock_ctrl_cosim.sv
+VVP := build/rtl/dll_lock_ctrl.vvp
+
+.PHONY: all rtl tables test lock signoff pending records clean
+
+all: rtl
+
+# RTL FOR D_COSIM
+rtl: $(VVP)
+
+$(VVP): $(RTL)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -s dll_lock_ctrl_cosim -o $@ $(RTL)
+
+# SIZING TABLES
+tables:
+	$(PYTHON) sizing/gmid.py
+	$(PYTHON) sizing/stage.py
+
+# TESTS
+test: rtl
+	$(PYTHON) -m pytest -q tests
+
+# MAIN JOB, THE LOCK BENCH AT TYPICAL
+lock: rtl
+	$(SIGNOFF) sim $(CONFIG) lock --corner tt
+
+# SIGN-OFF
+signoff: rtl
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+# RECORDED RUNS OUTSIDE CI
+RECORDS := bench/records/records.toml
+
+bench/records/lock_duty45.sp bench/records/lock_duty55.sp bench/records/lock_slip_set.sp: bench/lock.sp bench/records/make_variants.py
+	$(PYTHON) bench/records/make_variants.py
+
+records: rtl bench/records/lock_duty45.sp
+	mkdir -p build/records
+	for corner in tt ss_cold; do \
+	  $(SIGNOFF) sim $(RECORDS) sampler --corner $$corner --out build/records/sampler_$$corner | tee build/records/sampler_$$corner.txt; done
+	for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
+	  $(SIGNOFF) sim $(RECORDS) pump --corner $$corner --out build/records/pump_$$corner | tee build/records/pump_$$corner.txt; done
+	$(SIGNOFF) sim $(RECORDS) lock_duty45 --corner tt --out build/records/duty45 | tee build/records/duty45.txt
+	$(SIGNOFF) sim $(RECORDS) lock_duty55 --corner tt --out build/records/duty55 | tee build/records/duty55.txt
+	$(SIGNOFF) sim $(RECORDS) lock_slip_set --corner tt --out build/records/slip_set | tee build/records/slip_set.txt
+	$(SIGNOFF) sim $(RECORDS) relock --corner tt --out build/records/relock | tee build/records/relock.txt
+	for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
+	  $(SIGNOFF) sim $(RECORDS) floor --corner $$corner --out build/records/floor_$$corner | tee build/records/floor_$$corner.txt; done
+
+clean:
+	rm -rf build

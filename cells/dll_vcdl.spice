@@ -1,0 +1,73 @@
+* Voltage-controlled delay line: bias mirror, floor current, S0 to S9 and tap dummies
+.subckt dll_vcdl clkin vctrl tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vbp vbn VDD VSS
+
+* CURRENT-STARVED STAGE
+* The stage delay tables give 1 ns at a starver current of 68 uA at tt and
+* 67 to 80 uA over the corners, with 75 fF on the tap. At 1.1 uA/um the
+* gm/ID tables give the PMOS starver 12.9 (tt) and 14.1 (ss_cold) at
+* L = 0.5 um, above the budget's 10, and the NMOS starver 10.4 and 12.3.
+.subckt dll_vcdl_stage in out vbp vbn VDD VSS
+* PMOS starver, W.L = 30 um^2 against the budget's 8 um^2
+xsp  sp   vbp VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+* PMOS switch, 8 um to balance odd and even intervals between ss_cold and ss_hot
+xmp  out  in  sp  VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* NMOS switch
+xmn  out  in  sn  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* NMOS starver, W.L = 18 um^2 against the budget's 4 um^2
+xsn  sn   vbn VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+.ends dll_vcdl_stage
+
+* TAP DUMMY BUFFER
+* Same input device sizes as the detector's input buffer, so every tap sees
+* the gate load that taps 0 and 8 see.
+.subckt dll_vcdl_dummy in VDD VSS
+xp  out in VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn  out in VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends dll_vcdl_dummy
+
+* V-TO-I, SOURCE-DEGENERATED
+* I = (vctrl - VGS)/R with R = 30 squares of res_high_po (about 10 kOhm),
+* so the loop gain follows R.C and not the MOS corner.
+xmvi  vbp  vctrl  nvs  VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xrdeg nvs  VSS    VSS  sky130_fd_pr__res_high_po w=1 l=30
+
+* FLOOR CURRENT
+* About 10 to 17 uA over the corners at vctrl = 0. V(ng) is one pfet VSG, and
+* the nfet follower drops one VGS over 120 squares, so the two thresholds cancel
+* to first order.
+xrng  VDD  ng     VSS  sky130_fd_pr__res_high_po w=1 l=300
+xmpg  VSS  VSS    ng   VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmfl  vbp  ng     nfs  VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrfl  nfs  VSS    VSS  sky130_fd_pr__res_high_po w=1 l=120
+
+* PMOS MIRROR TO VBN
+* 1:3 to the starvers. Same L as the starvers so the ratio holds over corners.
+xmpd  vbp  vbp    VDD  VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmpm  vbn  vbp    VDD  VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmnd  vbn  vbn    VSS  VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* STAGES
+* S0 shapes the reference edge and S9 loads tap 8, so S1 to S8 all see a
+* stage-shaped input and a stage input on their output.
+xs0 clkin tap0 vbp vbn VDD VSS dll_vcdl_stage
+xs1 tap0  tap1 vbp vbn VDD VSS dll_vcdl_stage
+xs2 tap1  tap2 vbp vbn VDD VSS dll_vcdl_stage
+xs3 tap2  tap3 vbp vbn VDD VSS dll_vcdl_stage
+xs4 tap3  tap4 vbp vbn VDD VSS dll_vcdl_stage
+xs5 tap4  tap5 vbp vbn VDD VSS dll_vcdl_stage
+xs6 tap5  tap6 vbp vbn VDD VSS dll_vcdl_stage
+xs7 tap6  tap7 vbp vbn VDD VSS dll_vcdl_stage
+xs8 tap7  tap8 vbp vbn VDD VSS dll_vcdl_stage
+xs9 tap8  s9   vbp vbn VDD VSS dll_vcdl_stage
+
+* TAP DUMMIES
+* Taps 0 and 8 drive the detector's input buffers.
+xd1 tap1 VDD VSS dll_vcdl_dummy
+xd2 tap2 VDD VSS dll_vcdl_dummy
+xd3 tap3 VDD VSS dll_vcdl_dummy
+xd4 tap4 VDD VSS dll_vcdl_dummy
+xd5 tap5 VDD VSS dll_vcdl_dummy
+xd6 tap6 VDD VSS dll_vcdl_dummy
+xd7 tap7 VDD VSS dll_vcdl_dummy
+xd9 s9   VDD VSS dll_vcdl_dummy
+.ends dll_vcdl

@@ -1,0 +1,35 @@
+import sys
+
+from . import cli
+from .figures import tap8_shift
+
+
+def parse(argv):
+    options = cli.parser("Supply step: largest movement of the tap-8 delay.")
+    options.add_argument("--step-time", type=float, required=True, help="time the supply step starts in seconds")
+    options.add_argument("--before", type=int, default=10, help="cycles averaged before the step (default 10)")
+    return options.parse_args(argv)
+
+
+def measure(options):
+    waves, vdd = cli.load(options, cli.TAP_NAMES)
+    t = waves["time"]
+    if options.step_time < t[0] + (options.before + 2) * options.period:
+        raise cli.BenchError(f"the step comes before {options.before} cycles have run")
+    cli.require_span(waves, options.step_time + 2 * options.period, "a cycle after the step")
+    _, traced, _ = cli.traced_line(waves, vdd / 2, options.period)
+
+    # A line too broken to give enough cycles around the step has no figure.
+    try:
+        shift = tap8_shift(traced, options.step_time, options.before)
+    except ValueError:
+        shift = float("nan")
+    return [("tap8_shift_ps", shift * 1e12)]
+
+
+def main(argv=None):
+    return cli.run(measure, parse(argv))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

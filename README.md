@@ -1,0 +1,78 @@
+# moccasin-taps
+
+moccasin-taps is an eight-phase analog delay-locked loop on SKY130 for the column-parallel single-slope ADCs of a CMOS image sensor. It locks eight current-starved inverter stages to one period of the 125 MHz column counter clock, so the taps lie 1 ns apart, and one column's phase latches turn the comparator's stop edge into three fine bits below the counter.
+
+Its main figure is the tap spacing under mismatch at 1.62 V and the slow corner.
+
+## Block diagram
+
+```
+            +----------+  clkin  +-----------------------------------------+
+ REF ------>| refbuf   |-------->| S0 | S1 | S2 | ... | S8 | S9 (load)      | dll_vcdl
+ (50 Ohm)   | 3 inv    |         +--+---+----+----------+----+-------------+
+            +----------+          tap0 TAP1 TAP2 ...   TAP8      ^ vbp vbn
+                                   |                    |        |
+                             +-----v--------------------v--+   +-+------+   +-----------+
+                             | dll_pfd: input buffers,     |-->| dll_cp |-->| dll_filter|--> vctrl
+                             | reset flip-flops, arming,   |   +--------+   | 2 pF MIM  |
+                             | slip                        |                +-----------+
+                             +--+-----------+--------------+                     ^ vctrl_rst
+                        ref_buf |    fb_buf |     slip, clk_ctrl                  |
+                             +--v-----------v--+      |              +-----------+--------+
+                             | dll_sampler     |-late-+------------->| lock controller    |--> LOCK
+                             +-----------------+                     | (RTL, d_cosim)     |--> arm_req
+ STOP --> dll_stopbuf --> eight dll_latch on TAP1..TAP8 --> dll_decoder --> CODE0..CODE2
+```
+
+The reference buffer's three inversions and the inverting S0 keep tap 0 in phase with REF. The odd taps are inverted, so the decoder uses QB of the odd latches. The bias mirror is a source-degenerated NMOS on res_high_po, and the pump's sources are copies of the line's own bias at a fixed fraction alpha, so the loop gain per cycle is set by R and C rather than by the MOS corner. A floor current keeps the line and the pump alive at vctrl = 0.
+
+## Results
+
+All figures are from the schematic (no block is drawn yet), at the corner named. "Lock run, tt" is `make lock` on 2026-12-23 with the final cells. "Sign-off run" is the `signoff run` of the same day with the DN pump copy at 7/20 instead of 8/20, stopped after the lock, startup and part of the locked runs. CI's own run prints every row again.
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| function_tt | 0 errors | 0 (16 codes, LOCK, tap-0 phase) | lock run, tt |
+| phase_error | at most 40 ps | -33.7 ps at tt; -55.5 to -67.6 ps at ss_cold, ff_cold, ff_hot | lock run, tt; sign-off run |
+| lock_time | at most 200 cycles | 47 at tt; none at ss_cold, ff_cold, ff_hot | lock run, tt; sign-off run |
+| vctrl_low, vctrl_high | 0.35 V to VDD - 0.35 V | 0.80 V at tt, 0.72 to 1.03 V over the corners | lock run, tt; sign-off run |
+| power | at most 0.9 mW | 0.857 mW at tt | lock run, tt |
+| loop gain K | 0.12 to 0.24 (budget) | 0.186 at tt, 0.063 at ss_cold | lock run, tt; sign-off run |
+| phase_error_mismatch | at most 60 ps | 119.5 ps worst of 16 samples at tt | sign-off run |
+| tap_interval | 0.75 to 1.25 ns | 0.897 to 1.070 ns at ss_cold (two samples) | sign-off run |
+| startup | at most 200 cycles | 114 at ss_hot, none at tt and ss_cold | sign-off run |
+| jitter (stretch, estimate) | at most 5 ps | 6.3 ps at tt, 4.95 to 6.7 ps over the corners | jitter bench, each corner |
+
+Rows not met stand in `signoff/pending` with their reasons. The linearity, model and controller rows have no bench yet.
+
+## Tools
+
+The project needs `signoff`, the sign-off command installed on this machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
+
+It also uses ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, Python 3 with numpy, scipy, pytest and matplotlib, and the SKY130 PDK under `$PDK_ROOT`.
+
+## Use
+
+The main job, the lock bench at typical, printing its figures:
+
+    make lock
+
+The tests (the command that `.ci/run` calls):
+
+    make test
+
+`make signoff` runs the whole sign-off, `make tables` rebuilds the gm/ID and stage delay tables in `sizing/tables/` from ngspice sweeps, and `make pending` prints what is not met yet.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| cells/ | the nine leaf blocks, one SPICE subcircuit each |
+| top/ | dll_core, dll_top, the controller's d_cosim wrapper and the estimated wire loads |
+| rtl/ | the lock controller in SystemVerilog |
+| bench/ | ngspice testbenches |
+| measure/ | post scripts that trace the taps and print the figures |
+| sizing/ | table generators and their tables |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest tests, their cases and the planted faults |
+| doc/ | design review table and design notes |

@@ -1,0 +1,57 @@
+# Design notes
+
+Each note is a failure met while bringing the first circuit up at typical, with its cause and the fix that is in the cells now.
+
+## Detector flip-flop lost its master state at the clock edge
+
+- Seen in a block run of dll_pfd at tt: UP never set, so DN stayed high, the slip flip-flop fired and the controller restarted for ever. vctrl sat at VDD.
+- Cause: the slave node and the output gate it drives were larger than the master's NAND could charge through the transmission gate. Charge sharing lifted the master output past the weak feedback inverter's trip point and the master flipped.
+- Fix: the master NAND is twice as wide (W = 2 um) and the slave's output gate is smaller. The phase latch got the same change in its master inverter.
+
+## Self-timed detector reset ended before UP had cleared
+
+- Seen in the same block run after the first fix: DN cleared on the first reset but UP stayed set for the whole period.
+- Cause: the clear acted on the output gate (q = nor(s, clr)), so q fell at once and ended the reset before the slave node of the flip-flop clocked high had flipped.
+- Fix: the clear pulls the slave node itself, q is an inverter of it, and the reset is one AOI gate of up, dn and armed_b. The reset now lasts until both flip-flops are cleared, with an overlap of 175 ps at tt (block run, 300 ps input edges).
+
+## Charge-pump tails locked tap 8 348 ps early
+
+- Seen in the lock bench at tt: the line settled at 7.65 ns with vctrl at 0.82 V, the sampler read early every cycle and LOCK never rose.
+- Cause: a source-switched current source keeps conducting after its switch opens, until its source node has lost the overdrive. With L = 0.5 um (UP) and 1 um (DN) at alpha = 1/5 the UP source dumped 5.6 fC a cycle for 1.5 fC of pulse charge, so DN had to stay on 350 ps longer to balance it. The tail charge grows as L squared over the overdrive.
+- Fix: the switched sources are mirrored from local diodes at L = 0.3 um, which are fed by long-L copies of the line's bias (alpha = 1/2), and the filter grew to 2 pF to keep K. The net charge of equal 200 ps UP and DN pulses fell from 2.1 fC to 0.05 fC at tt (block run). At L = 0.15 um the tails were smaller, but drain-induced barrier lowering moved the UP to DN ratio by up to 60% over the corners.
+
+## Stop edges at the end of each bin
+
+- Seen in the lock bench at tt: every latch clock came 0.92 ns after its tap edge, 80 ps before the next one.
+- Cause: the stop times assumed 1.25 ns from REF to tap 0, but S0 sees the sharp edge of the reference buffer and is faster than a tap stage, so REF to tap 0 is about 0.9 ns.
+- Fix: the first stop is 1.35 ns after its REF edge.
+
+## Odd and even intervals apart by up to 220 ps
+
+- Seen in line runs at fixed vctrl: even intervals (rising taps) were 143 ps longer than odd ones at ss_cold and 130 ps shorter at ss_hot with a 4 um PMOS switch.
+- Cause: at 1.62 V and -20 C the pfet threshold is near 1.1 V, so the PMOS switch conducts the starved current only once its input has fallen below about 0.5 V, while the NMOS switch turns on near 0.65 V. The trip points of rising and falling inputs differ and move with temperature.
+- Fix: an 8 um PMOS switch balances the two ss ends (about ±110 ps at lock). This is still above the 30 ps budget line for rise/fall imbalance and is carried into the tap_interval figure.
+
+## Longer starvers ran out of headroom at ss_cold
+
+- Tried in line runs at fixed vctrl: PMOS starvers W = 42 um, L = 1 um with a 10/1 diode and NMOS starvers at L = 2 um bring gm/ID at lock to about 9 (PMOS) and 8 (NMOS) from the gm/ID tables, and balance the ss ends at +117 and -99 ps.
+- Failure: at ss_cold the vbp diode needs VSG near 1.36 V, so vbp falls to 0.26 V and the V-to-I nfet, whose source sits 0.22 V up on its resistor, leaves saturation. The bias current then saturates and the delay at vctrl = VDD is 6.7 ns against the 6 ns budget.
+- Status: not taken. The cells keep L = 0.5 um PMOS starvers (gm/ID 13 at tt and 14 at ss_cold), which is above the budget's gm/ID of 10. A lower degeneration drop or a wider V-to-I device is needed before the longer starvers fit.
+
+## Phase latches missed falling taps
+
+- Seen in the lock bench at tt: the odd codes read one lower (0, 0, 2, 2, 4, 4, 6, 6 for mid-bin stops of codes 0 to 7).
+- Cause: a tap edge takes about 2 ns from rail to rail, so two taps are always mid-swing. The latch input inverter (2/0.3 over 1/0.3) tripped near 0.7 V, and with its setup a falling tap had to cross VDD/2 more than 0.5 ns before the clock to be read low.
+- Fix: the input inverter is 4/0.15 over 1/0.15, the same 4:1 as the stage switches, which puts its trip near mid-rail. Block runs with 2 ns ramps now give an aperture after the VDD/2 crossing of 0.1 to 0.2 ns at tt and ff and 0.3 to 0.4 ns at ss_cold, for rising and falling inputs alike. The stop edges of the lock bench moved 0.25 ns later to centre the latch clock in the bin.
+
+## Sampler threshold on the wrong side of alignment
+
+- Seen in a block run of dll_sampler: the sampler read late only when its data came 25 to 50 ps after the clock, so a loop locked with tap 8 slightly early would never raise LOCK.
+- Cause: the sense amplifier decides about 40 ps after its clock edge, which ate the whole delay of the two-inverter data buffer.
+- Fix: two more inverters at L = 0.32 um ahead of the buffer. At L = 0.35 um the block runs gave thresholds of 110 to 125 ps at tt, 75 to 100 ps at ff and 150 to 160 ps at ss; at L = 0.3 um, 75 to 100, 50 to 75 and 100 to 125 ps.
+
+## Trimming the DN copy the wrong way
+
+- Seen in the whole sign-off run with the DN copy at 7/20: tap 8 locked 45 ps early at tt (34 ps with 8/20), LOCK went high outside the 40 ps window and function_tt failed with 170 LOCK errors.
+- Cause: the block run had balanced the DC currents at the typical vctrl, but the static error is set by the UP source's extra tail charge (about 51 ps of pump current at tt, from the two runs). A stronger UP lengthens the DN pulse that must cancel it.
+- Fix: the DN copy is back at 8/20, where DN is 10% above UP and the error is 34 ps at tt. Cancelling the tail needs about 27% more DN or matched source-node capacitance, which is left for the corner work.
