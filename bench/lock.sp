@@ -17,20 +17,22 @@ rresetb resetb_src RESETB 50
 
 * STOP
 * Sixteen edges 9 ns apart step through the eight bins twice. The first one
-* falls 1.6 ns after REF edge 243 (cycle 240 after reset). The latch clock
-* then comes about 0.75 ns after its tap's crossing, which centres it in the
-* bin once the latch's own aperture of 0.15 to 0.4 ns is taken off.
-vstop stop_src 0 pwl(0 0 1947.60n 0 1947.70n {vdd} 1949.70n {vdd} 1949.80n 0 1956.60n 0
-+ 1956.70n {vdd} 1958.70n {vdd} 1958.80n 0 1965.60n 0 1965.70n {vdd} 1967.70n {vdd}
-+ 1967.80n 0 1974.60n 0 1974.70n {vdd} 1976.70n {vdd} 1976.80n 0 1983.60n 0
-+ 1983.70n {vdd} 1985.70n {vdd} 1985.80n 0 1992.60n 0 1992.70n {vdd} 1994.70n {vdd}
-+ 1994.80n 0 2001.60n 0 2001.70n {vdd} 2003.70n {vdd} 2003.80n 0 2010.60n 0
-+ 2010.70n {vdd} 2012.70n {vdd} 2012.80n 0 2019.60n 0 2019.70n {vdd} 2021.70n {vdd}
-+ 2021.80n 0 2028.60n 0 2028.70n {vdd} 2030.70n {vdd} 2030.80n 0 2037.60n 0
-+ 2037.70n {vdd} 2039.70n {vdd} 2039.80n 0 2046.60n 0 2046.70n {vdd} 2048.70n {vdd}
-+ 2048.80n 0 2055.60n 0 2055.70n {vdd} 2057.70n {vdd} 2057.80n 0 2064.60n 0
-+ 2064.70n {vdd} 2066.70n {vdd} 2066.80n 0 2073.60n 0 2073.70n {vdd} 2075.70n {vdd}
-+ 2075.80n 0 2082.60n 0 2082.70n {vdd} 2084.70n {vdd} 2084.80n 0)
+* falls 1.4 ns after REF edge 243 (cycle 240 after reset). The latch clock
+* then comes about 0.55 ns after its tap's crossing at tt and about 0.15 ns
+* later at ss, where the stop buffer is slower. That keeps it past the
+* latch's aperture (0.15 to 0.4 ns) and clear of the next tap edge when the
+* odd and even intervals differ by 200 ps.
+vstop stop_src 0 pwl(0 0 1947.40n 0 1947.50n {vdd} 1949.50n {vdd} 1949.60n 0 1956.40n 0
++ 1956.50n {vdd} 1958.50n {vdd} 1958.60n 0 1965.40n 0 1965.50n {vdd} 1967.50n {vdd}
++ 1967.60n 0 1974.40n 0 1974.50n {vdd} 1976.50n {vdd} 1976.60n 0 1983.40n 0
++ 1983.50n {vdd} 1985.50n {vdd} 1985.60n 0 1992.40n 0 1992.50n {vdd} 1994.50n {vdd}
++ 1994.60n 0 2001.40n 0 2001.50n {vdd} 2003.50n {vdd} 2003.60n 0 2010.40n 0
++ 2010.50n {vdd} 2012.50n {vdd} 2012.60n 0 2019.40n 0 2019.50n {vdd} 2021.50n {vdd}
++ 2021.60n 0 2028.40n 0 2028.50n {vdd} 2030.50n {vdd} 2030.60n 0 2037.40n 0
++ 2037.50n {vdd} 2039.50n {vdd} 2039.60n 0 2046.40n 0 2046.50n {vdd} 2048.50n {vdd}
++ 2048.60n 0 2055.40n 0 2055.50n {vdd} 2057.50n {vdd} 2057.60n 0 2064.40n 0
++ 2064.50n {vdd} 2066.50n {vdd} 2066.60n 0 2073.40n 0 2073.50n {vdd} 2075.50n {vdd}
++ 2075.60n 0 2082.40n 0 2082.50n {vdd} 2084.50n {vdd} 2084.60n 0)
 rstop stop_src STOP 50
 
 * DEVICE UNDER TEST

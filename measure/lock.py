@@ -4,7 +4,7 @@ import numpy as np
 
 from . import cli
 from .edges import crossings, sample_high
-from .figures import (code_errors, lock_cycles, lock_errors, loop_gain, mean_error, power_mw, read_code,
+from .figures import (MisplacedStop, code_errors, lock_cycles, lock_errors, loop_gain, mean_error, power_mw, read_code,
                       ref_delays, tap0_phase_errors, window_mean)
 
 NAMES = ("ref", "stop", *cli.TAP_NAMES, "lock", "code0", "code1", "code2", "vctrl", "stopclk", "ivdd")
@@ -73,7 +73,13 @@ def measure(options):
         clocks.append(following[0] if following.size else np.nan)
     bits = [waves[f"code{index}"] for index in range(3)]
     codes = [read_code(t, bits, stop + options.code_delay, level) for stop in judged]
-    wrong_codes = code_errors(clocks, codes, traced, errors, options.stop_margin, options.lock_window)
+    # A stop too close to a tap edge leaves the codes unjudged. Their figures
+    # are then nan, so the function rows fail, while the loop figures stand.
+    try:
+        wrong_codes = code_errors(clocks, codes, traced, errors, options.stop_margin, options.lock_window)
+    except MisplacedStop as error:
+        print(f"note: {error}; the fine codes are not judged", file=sys.stderr)
+        wrong_codes = np.nan
 
     # FUNCTION ERRORS
     lock_high = sample_high(t, waves["lock"], t0, level)

@@ -1,3 +1,4 @@
+import math
 import os
 import subprocess
 import sys
@@ -100,8 +101,11 @@ def test_lock_misplaced_stop(make_line, write_line, capsys):
     line = small_line(make_line)
     line.stops[2] = (line.stop_for(46, 6, offset=-50 * PS), 5)
     code, figures, err = run(lock, write_line(line), *SMALL, capsys=capsys)
-    assert code != 0
-    assert "50.0 ps from a tap edge" in err
+    assert code == 0
+    assert "50.0 ps from a tap edge" in err and "not judged" in err
+    assert math.isnan(figures["code_errors"])
+    assert math.isnan(figures["function_errors"])
+    assert not math.isnan(figures["phase_error_ps"])
 
 
 def test_lock_high_while_off(make_line, write_line, capsys):

@@ -55,3 +55,15 @@ Each note is a failure met while bringing the first circuit up at typical, with 
 - Seen in the whole sign-off run with the DN copy at 7/20: tap 8 locked 45 ps early at tt (34 ps with 8/20), LOCK went high outside the 40 ps window and function_tt failed with 170 LOCK errors.
 - Cause: the block run had balanced the DC currents at the typical vctrl, but the static error is set by the UP source's extra tail charge (about 51 ps of pump current at tt, from the two runs). A stronger UP lengthens the DN pulse that must cancel it.
 - Fix: the DN copy is back at 8/20, where DN is 10% above UP and the error is 34 ps at tt. Cancelling the tail needs about 27% more DN or matched source-node capacitance, which is left for the corner work.
+
+# CPU time
+
+Times are wall-clock times of single-thread ngspice runs in the CI run of 2026-12-23 on a clean clone, with eight runs at once on eight cores, read from the run folders.
+
+| Run | Simulated | Time | Per simulated microsecond |
+|---|---|---|---|
+| lock bench, tt (dll_top with the controller under d_cosim) | 2.16 us | 826 s | 6.4 CPU-minutes |
+| locked bench, tt, one sample (dll_core) | 0.81 us | 114 s | 2.3 CPU-minutes |
+| startup bench, tt | 2.88 us | 882 s | 5.1 CPU-minutes |
+
+The plan's budget is about 3 CPU-minutes per simulated microsecond. The locked runs meet it. The runs with the controller take twice as long, which we have not traced yet.
