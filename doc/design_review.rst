@@ -82,12 +82,12 @@ Cases of the second reading
      - A reference gap starves S0 with DN held set, so the controller's own clock stops and the loop hangs with LOCK high.
      - high
      - Rule: the floor current must let S0 pass 125 MHz at 45% and 55% duty with vctrl = 0 at every corner. Not met yet, because the floor's corner spread of 1.8 leaves no room to raise it at ss alone.
-     - Still open. Line runs at vctrl = 0 gave a tap-0 swing of only 0.01 to 1.13 V at ss_cold and ss_hot with 45% duty. The floor deck (``make records``) repeats them at every corner, and the relock deck will run at every corner once the floor is mended.
+     - Still open. The floor deck (``make records``) gave a tap-0 swing of only 0.00 to 1.19 V at ss_cold with 45% duty, and with 55% duty buffered tap 0 stayed high, so the controller's clock stops as the case says. ff_cold passes. The relock deck will run at every corner once the floor is mended.
    * - 12
      - ``slip`` held until arming, so the controller sees it again after each restart and never locks.
      - high
      - The slip flip-flops are cleared at once while ``arm_req`` is low, and the controller ignores ``slip`` while ``arm_req`` is low.
-     - The lock bench (the detector starts from a cleared slip every run). A controller test starting with ``slip`` set comes with the controller's own bench (later).
+     - The lock bench started with both slip flip-flops set (``make records``), which locked at cycle 45 with no function error at tt. A controller test starting with ``slip`` set comes with the controller's own bench (later).
    * - 13
      - The fine code wraps about 1 ns after the counter increments, giving 8 LSB errors at the join.
      - high

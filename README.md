@@ -28,20 +28,23 @@ The reference buffer's three inversions and the inverting S0 keep tap 0 in phase
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), at the corner named. "Lock run, tt" is `make lock` on 2026-12-23 with the final cells. "Sign-off run" is the `signoff run` of the same day with the DN pump copy at 7/20 instead of 8/20, stopped after the lock, startup and part of the locked runs. CI's own run prints every row again.
+All figures are from the schematic (no block is drawn yet). They come from the CI run of commit cd88acb on a clean clone, on 2026-12-23 ("CI run" below).
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| function_tt | 0 errors | 0 (16 codes, LOCK, tap-0 phase) | lock run, tt |
-| phase_error | at most 40 ps | -33.7 ps at tt; -55.5 to -67.6 ps at ss_cold, ff_cold, ff_hot | lock run, tt; sign-off run |
-| lock_time | at most 200 cycles | 47 at tt; none at ss_cold, ff_cold, ff_hot | lock run, tt; sign-off run |
-| vctrl_low, vctrl_high | 0.35 V to VDD - 0.35 V | 0.80 V at tt, 0.72 to 1.03 V over the corners | lock run, tt; sign-off run |
-| power | at most 0.9 mW | 0.857 mW at tt | lock run, tt |
-| loop gain K | 0.12 to 0.24 (budget) | 0.186 at tt, 0.063 at ss_cold | lock run, tt; sign-off run |
-| phase_error_mismatch | at most 60 ps | 119.5 ps worst of 16 samples at tt | sign-off run |
-| tap_interval | 0.75 to 1.25 ns | 0.897 to 1.070 ns at ss_cold (two samples) | sign-off run |
-| startup | at most 200 cycles | 114 at ss_hot, none at tt and ss_cold | sign-off run |
-| jitter (stretch, estimate) | at most 5 ps | 6.3 ps at tt, 4.95 to 6.7 ps over the corners | jitter bench, each corner |
+| function_tt | 0 errors | 0 (16 codes, LOCK, tap-0 phase) at tt | CI run |
+| function | 0 errors at every corner | 0 at tt and ss_hot; 126 at ss_cold, 186 and 188 at ff (LOCK errors); codes right everywhere | CI run |
+| phase_error | at most 40 ps | -28.1 ps at tt, -18.7 at ss_hot, -40.5 at ss_cold, -46.5 and -51.5 at ff | CI run |
+| lock_time | at most 200 cycles | 44 at tt, 62 at ss_hot, none at ss_cold and ff | CI run |
+| vctrl_low, vctrl_high | 0.35 V to VDD - 0.35 V | 0.72 to 1.03 V over the corners | CI run |
+| power | at most 0.9 mW | 0.858 mW at tt | CI run |
+| startup | at most 200 cycles | 45 at tt, 62 at ss_hot, none at ss_cold and ff | CI run |
+| phase_error_mismatch | at most 60 ps | 100.2 ps worst of 16 samples at tt, 122.2 at ss_hot | CI run |
+| tap_interval | 0.75 to 1.25 ns | 0.897 to 1.086 ns over 16 samples at ss_cold and ss_hot | CI run |
+| tap_lock | at most 60 cycles | 13 of 32 samples never lock within 40 ps | CI run |
+| supply_step (stretch) | at most 300 ps | 44 ps at tt, 298 ps at ss_cold | CI run |
+| jitter (stretch, estimate from .noise) | at most 5 ps | 4.9 to 6.7 ps over the corners | CI run |
+| loop gain K (budget 0.12 to 0.24) | | 0.19 at tt, 0.09 at ss_cold, 0.11 at ss_hot, 0.36 to 0.40 at ff | CI run, lock bench |
 
 Rows not met stand in `signoff/pending` with their reasons. The linearity, model and controller rows have no bench yet.
 

@@ -56,9 +56,63 @@ Each note is a failure met while bringing the first circuit up at typical, with 
 - Cause: the block run had balanced the DC currents at the typical vctrl, but the static error is set by the UP source's extra tail charge (about 51 ps of pump current at tt, from the two runs). A stronger UP lengthens the DN pulse that must cancel it.
 - Fix: the DN copy is back at 8/20, where DN is 10% above UP and the error is 34 ps at tt. Cancelling the tail needs about 27% more DN or matched source-node capacitance, which is left for the corner work.
 
+# Recorded runs
+
+These runs stand outside CI. `make records` runs them through `signoff sim` on the configuration `bench/records/records.toml`, which adds their benches to the project's own. The figures below are from the runs of 2026-12-23 on the final cells unless a line says otherwise.
+
+## Sampler threshold
+
+The sampler bench places the data edge a set time ahead of the clock edge, both with 60 ps edges. The threshold lies between the earliest data edge still read late and the next earlier one.
+
+| Corner | Read late up to | Read early from | Target |
+|---|---|---|---|
+| tt | 90 ps early | 100 ps early | 60 to 150 ps |
+| ss_cold | 110 ps early | 125 ps early | 60 to 150 ps |
+| ff_cold | 60 ps early | 75 ps early | 60 to 150 ps |
+
+## Reset overlap and pump mismatch
+
+The pump bench drives the detector with aligned tap-like edges and reads the UP pulse width, and reads the UP and DN currents of a pump whose line copy sets vbp and vbn from the same vctrl. Mismatch is (UP - DN) over their mean, at the locked vctrl of the CI run.
+
+| Corner | Overlap | Locked vctrl | Pump mismatch there | Target |
+|---|---|---|---|---|
+| tt | 193 ps | 0.80 V | -9.9% | overlap 80 to 150 ps, mismatch within 5% |
+| ss_cold | 275 ps | 1.03 V | about -31% | |
+| ss_hot | 285 ps | 0.92 V | about -15% | |
+| ff_cold | 140 ps | 0.72 V | about -4% | |
+| ff_hot | 149 ps | 0.73 V | about +2% | |
+
+Neither target is met at ss. The DN excess at tt is deliberate (see the note on trimming the DN copy), and it grows with vctrl because the UP source loses drain voltage as vctrl rises.
+
+## Loop gain
+
+K comes from the lock bench's acquisition transient, as one less the median ratio of successive phase errors between 60 ps and 1.5 ns (the figure loop_gain of the CI run). K is 0.19 at tt, 0.11 at ss_hot and 0.09 at ss_cold, below the 0.12 to 0.24 target at ss, and 0.36 to 0.40 at ff, above it.
+
+## Floor current at vctrl = 0
+
+The floor bench runs the line on the floor current alone, with the detector's input buffer on tap 0, at 45% and 55% REF duty.
+
+| Corner | Tap 0 swing, 45% | Buffered tap 0, 45% | Tap 0 swing, 55% | Buffered tap 0, 55% |
+|---|---|---|---|---|
+| tt | -0.01 to 1.51 V | toggles | 0.16 to 1.80 V | toggles |
+| ss_cold | 0.00 to 1.19 V | toggles | 0.28 to 1.57 V | stays high |
+| ss_hot | 0.03 to 1.16 V | toggles | 0.34 to 1.55 V | 0.54 to 1.64 V |
+| ff_cold | rail to rail | toggles | rail to rail | toggles |
+| ff_hot | 0.00 to 1.83 V | toggles | 0.07 to 2.01 V | toggles |
+
+Tap 8 does not move at any corner. At ss with 55% duty the controller's clock stops, which is the hang of the second review's first case.
+
+## Slip set at the start
+
+The lock bench with both slip flip-flops started set (`lock_slip_set`, a generated variant of the lock bench) locked at cycle 45 at tt with no function error, phase error -28.2 ps. The flip-flops cleared while ``arm_req`` was low during reset, as the detector's clear intends.
+
+## Duty and relock
+
+The lock bench at 45% and 55% REF duty and the relock deck at tt were still running when these notes were last committed.
+
 # CPU time
 
-Times are wall-clock times of single-thread ngspice runs in the CI run of 2026-12-23 on a clean clone, with eight runs at once on eight cores, read from the run folders.
+Times are wall-clock times of single-thread ngspice runs in the sign-off run of commit 6285ada on a clean clone (2026-12-23), with eight runs at once on eight cores, read from the run folders. In the CI run of commit cd88acb, which shared the machine with the recorded runs, the same runs took 22% longer.
 
 | Run | Simulated | Time | Per simulated microsecond |
 |---|---|---|---|
@@ -67,3 +121,5 @@ Times are wall-clock times of single-thread ngspice runs in the CI run of 2026-1
 | startup bench, tt | 2.88 us | 882 s | 5.1 CPU-minutes |
 
 The plan's budget is about 3 CPU-minutes per simulated microsecond. The locked runs meet it. The runs with the controller take twice as long, which we have not traced yet.
+
+The spec group of `signoff run` took 2117 s in the first run and 2258 s in the CI run, against CI's aim of 30 minutes. The whole CI run of commit cd88acb (tools, tables, tests, `signoff run` with its planted fault) took 54 minutes of wall time and 297 CPU-minutes on eight cores.
