@@ -5,9 +5,13 @@ CONFIG := signoff/dll.toml
 RTL := rtl/dll_lock_ctrl.sv rtl/dll_lock_ctrl_cosim.sv
 VVP := build/rtl/dll_lock_ctrl.vvp
 
-.PHONY: all rtl tables test lock signoff pending records clean
+.PHONY: all deps rtl tables test lock signoff pending records clean
 
 all: rtl
+
+# PYTHON PACKAGES
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest matplotlib
 
 # RTL FOR D_COSIM
 rtl: $(VVP)
@@ -22,11 +26,11 @@ tables:
 	$(PYTHON) sizing/stage.py
 
 # TESTS
-test: rtl
+test: deps rtl
 	$(PYTHON) -m pytest -q tests
 
 # MAIN JOB, THE LOCK BENCH AT TYPICAL
-lock: rtl
+lock: deps rtl
 	$(SIGNOFF) sim $(CONFIG) lock --corner tt
 
 # SIGN-OFF

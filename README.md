@@ -14,7 +14,7 @@ Its main figure is the tap spacing under mismatch at 1.62 V and the slow corner.
                                    |                    |        |
                              +-----v--------------------v--+   +-+------+   +-----------+
                              | dll_pfd: input buffers,     |-->| dll_cp |-->| dll_filter|--> vctrl
-                             | reset flip-flops, arming,   |   +--------+   | 2 pF MIM  |
+                             | reset flip-flops, arming,   |   +--------+   | 0.9 pF MIM|
                              | slip                        |                +-----------+
                              +--+-----------+--------------+                     ^ vctrl_rst
                         ref_buf |    fb_buf |     slip, clk_ctrl                  |
@@ -24,7 +24,7 @@ Its main figure is the tap spacing under mismatch at 1.62 V and the slow corner.
  STOP --> dll_stopbuf --> eight dll_latch on TAP1..TAP8 --> dll_decoder --> CODE0..CODE2
 ```
 
-The reference buffer's three inversions and the inverting S0 keep tap 0 in phase with REF. The odd taps are inverted, so the decoder uses QB of the odd latches. The bias mirror is a source-degenerated NMOS on res_high_po, and the pump's sources are copies of the line's own bias at a fixed fraction alpha, so the loop gain per cycle is set by R and C rather than by the MOS corner. A floor current keeps the line and the pump alive at vctrl = 0.
+The reference buffer's three inversions and the inverting S0 keep tap 0 in phase with REF. The odd taps are inverted, so the decoder uses QB of the odd latches. The bias mirror is a source-degenerated NMOS on res_high_po, and the pump's sources are copies of the line's own bias at a fixed fraction alpha, so the loop gain per cycle is set by R and C rather than by the MOS corner. A floor current biases the mirror and the pump at vctrl = 0. At ss it is not yet enough for S0 to pass 125 MHz there (see `signoff/pending`).
 
 ## Results
 
@@ -56,7 +56,7 @@ It also uses ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, Python 3 with nu
 
 ## Use
 
-The main job, the lock bench at typical, printing its figures:
+Two commands set up a fresh machine and run the work. Each installs the Python packages that it needs and builds the RTL for d_cosim. The main job, the lock bench at typical, printing its figures:
 
     make lock
 
