@@ -43,10 +43,10 @@ pending:
 # RECORDED RUNS OUTSIDE CI
 RECORDS := bench/records/records.toml
 
-bench/records/lock_duty45.sp bench/records/lock_duty55.sp bench/records/lock_slip_set.sp: bench/lock.sp bench/records/make_variants.py
+bench/records/lock_duty45.sp bench/records/lock_duty55.sp bench/records/lock_slip_set.sp bench/records/relock_duty55.sp: bench/lock.sp bench/records/relock.sp bench/records/make_variants.py
 	$(PYTHON) bench/records/make_variants.py
 
-records: rtl bench/records/lock_duty45.sp
+records: rtl bench/records/lock_duty45.sp bench/records/relock_duty55.sp
 	mkdir -p build/records
 	for corner in tt ss_cold; do \
 	  $(SIGNOFF) sim $(RECORDS) sampler --corner $$corner --out build/records/sampler_$$corner | tee build/records/sampler_$$corner.txt; done
@@ -55,7 +55,10 @@ records: rtl bench/records/lock_duty45.sp
 	$(SIGNOFF) sim $(RECORDS) lock_duty45 --corner tt --out build/records/duty45 | tee build/records/duty45.txt
 	$(SIGNOFF) sim $(RECORDS) lock_duty55 --corner tt --out build/records/duty55 | tee build/records/duty55.txt
 	$(SIGNOFF) sim $(RECORDS) lock_slip_set --corner tt --out build/records/slip_set | tee build/records/slip_set.txt
-	$(SIGNOFF) sim $(RECORDS) relock --corner tt --out build/records/relock | tee build/records/relock.txt
+	for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
+	  $(SIGNOFF) sim $(RECORDS) relock --corner $$corner --out build/records/relock_$$corner | tee build/records/relock_$$corner.txt; done
+	for corner in ss_cold ss_hot; do \
+	  $(SIGNOFF) sim $(RECORDS) relock_duty55 --corner $$corner --out build/records/relock55_$$corner | tee build/records/relock55_$$corner.txt; done
 	for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
 	  $(SIGNOFF) sim $(RECORDS) floor --corner $$corner --out build/records/floor_$$corner | tee build/records/floor_$$corner.txt; done
 

@@ -24,7 +24,7 @@ Findings of the first review
      - Tap 0 the inverse of REF. Mid-bin stops decode four codes off and the code moves with duty.
      - high
      - Three inverters in dll_refbuf, so with the inverting S0 tap 0 is in phase with REF.
-     - Code check and ``tap0_phase_errors`` of the lock bench in CI. The duty run at 45% and 55% is ``make duty``, recorded in the design notes.
+     - Code check and ``tap0_phase_errors`` of the lock bench in CI. The lock bench at 45% and 55% duty at tt (``make records``), recorded in the design notes.
    * - 3
      - Arming flip-flop undefined at the start of the precharged bench. A sample that starts released pairs tap 8 with its own tap-0 edge.
      - medium
@@ -34,12 +34,12 @@ Findings of the first review
      - LOCK high while tap 8 is still more than 40 ps early, from a slow static sampler at ss.
      - high
      - StrongARM sampler behind a two-inverter data buffer, and LOCK after one early and 48 consecutive late decisions.
-     - LOCK errors in ``function`` at every corner in CI. Sampler threshold at tt and ss_cold from ``make sampler``, recorded in the design notes.
+     - LOCK errors in ``function`` at every corner in CI. Sampler threshold at tt and ss_cold from ``make records``, recorded in the design notes.
    * - 5
      - Static phase error too large for tap_lock at ss, from the detector's overlap and pump mismatch.
      - high
      - Overlap set by one AOI reset gate. Pump sources mirrored at L = 0.3 um from long-L copies of the line's bias, with the DN copy trimmed by size.
-     - phase_error at every corner in CI. Overlap and pump mismatch per corner from ``make pump``, recorded in the design notes.
+     - phase_error at every corner in CI. Overlap and pump mismatch per corner from ``make records``, recorded in the design notes.
    * - 6
      - Loop gain too low at ss and the loop order misstated.
      - high
@@ -54,7 +54,7 @@ Findings of the first review
      - Reference gap walks the loop to two periods with LOCK high.
      - medium-high
      - Slip flag from a second tap-8 edge while DN is set or a second tap-0 edge while UP is set. The controller drops LOCK and restarts on it.
-     - relock deck (``make relock``: 1 us reference gap, then a RESETB pulse while locked) at tt, recorded in the design notes.
+     - relock deck (``make records``: 1 us reference gap, then a RESETB pulse while locked) at every corner, and at 55% duty at ss_cold and ss_hot, recorded in the design notes. Slip dropped LOCK within four cycles of REF's return and the loop locked again in every run.
    * - 9
      - PMOS starver mismatch under-budgeted.
      - medium
@@ -81,8 +81,8 @@ Cases of the second reading
    * - 11
      - A reference gap starves S0 with DN held set, so the controller's own clock stops and the loop hangs with LOCK high.
      - high
-     - Rule: the floor current must let S0 pass 125 MHz at 45% and 55% duty with vctrl = 0 at every corner. Not met yet, because the floor's corner spread of 1.8 leaves no room to raise it at ss alone.
-     - Still open. The floor deck (``make records``) gave a tap-0 swing of only 0.00 to 1.19 V at ss_cold with 45% duty, and with 55% duty buffered tap 0 stayed high, so the controller's clock stops as the case says. ff_cold passes. The relock deck will run at every corner once the floor is mended.
+     - Rule: the floor current must let S0 pass 125 MHz at 45% and 55% duty with vctrl = 0 at every corner. Not met yet: the floor spreads 1.5 over the corners (current over VDD) against a window of about 1.2, and a threshold-referenced floor did not fit under vbp at ss_cold.
+     - Still open. With vctrl held at 0 and 55% duty the floor deck (``make records``) found buffered tap 0 stuck high at ss_cold, as the case says. The whole-loop relock deck at ss_cold and ss_hot with 50% and 55% duty recovered all the same: the first edges after the gap passed S0 and set the slip flip-flop. Relock with mismatch has not run.
    * - 12
      - ``slip`` held until arming, so the controller sees it again after each restart and never locks.
      - high

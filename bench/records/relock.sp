@@ -51,12 +51,24 @@ meas tran lock_back_gap when v(LOCK)=0.9 rise=2
 meas tran lock_drop_reset when v(LOCK)=0.9 fall=2
 meas tran lock_back_reset when v(LOCK)=0.9 rise=3
 meas tran slip_first when v(xdut.slip)=0.9 rise=1
+meas tran vctrl_gap_start find v(xdut.xcore.vctrl) at=1590n
+meas tran vctrl_gap_end find v(xdut.xcore.vctrl) at=2598n
+meas tran vctrl_before_reset find v(xdut.xcore.vctrl) at=4190n
+meas tran vctrl_end find v(xdut.xcore.vctrl) at=5790n
+* Each figure prints on its own line, so that a measure that found no
+* crossing (its event did not happen) leaves the others printed.
 let lock_first_us = lock_first*1e6
+print lock_first_us
 let lock_drop_gap_us = lock_drop_gap*1e6
+print lock_drop_gap_us
 let lock_back_gap_us = lock_back_gap*1e6
+print lock_back_gap_us
 let lock_drop_reset_us = lock_drop_reset*1e6
+print lock_drop_reset_us
 let lock_back_reset_us = lock_back_reset*1e6
+print lock_back_reset_us
 let slip_first_us = slip_first*1e6
-print lock_first_us lock_drop_gap_us lock_back_gap_us lock_drop_reset_us lock_back_reset_us slip_first_us
+print slip_first_us
+print vctrl_gap_start vctrl_gap_end vctrl_before_reset vctrl_end
 .endc
 .end

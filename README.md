@@ -24,7 +24,7 @@ Its main figure is the tap spacing under mismatch at 1.62 V and the slow corner.
  STOP --> dll_stopbuf --> eight dll_latch on TAP1..TAP8 --> dll_decoder --> CODE0..CODE2
 ```
 
-The reference buffer's three inversions and the inverting S0 keep tap 0 in phase with REF. The odd taps are inverted, so the decoder uses QB of the odd latches. The bias mirror is a source-degenerated NMOS on res_high_po, and the pump's sources are copies of the line's own bias at a fixed fraction alpha, so the loop gain per cycle is set by R and C rather than by the MOS corner. A floor current biases the mirror and the pump at vctrl = 0. At ss it is not yet enough for S0 to pass 125 MHz there (see `signoff/pending`).
+The reference buffer's three inversions and the inverting S0 keep tap 0 in phase with REF. The odd taps are inverted, so the decoder uses QB of the odd latches. The bias mirror is a source-degenerated NMOS on res_high_po, and the pump's sources are copies of the line's own bias at a fixed fraction alpha, so the loop gain per cycle is set by R and C rather than by the MOS corner. A floor current biases the mirror and the pump at vctrl = 0. With vctrl held at 0 it is not yet enough for S0 to pass 125 MHz at ss_cold with 55% duty (see `signoff/pending`), though the loop recovered from a 1 us reference gap there in the recorded relock runs.
 
 ## Results
 

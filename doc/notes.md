@@ -56,6 +56,12 @@ Each note is a failure met while bringing the first circuit up at typical, with 
 - Cause: the block run had balanced the DC currents at the typical vctrl, but the static error is set by the UP source's extra tail charge (about 51 ps of pump current at tt, from the two runs). A stronger UP lengthens the DN pulse that must cancel it.
 - Fix: the DN copy is back at 8/20, where DN is 10% above UP and the error is 34 ps at tt. Cancelling the tail needs about 27% more DN or matched source-node capacitance, which is left for the corner work.
 
+## A threshold-referenced floor did not fit under vbp at ss_cold
+
+- Tried in operating-point runs of a scratch copy of dll_vcdl through `signoff sim` (2026-12-23, not kept): the floor current today is 12.6 uA into the vbp diode at tt, 9.9 and 9.3 uA at ss_cold and ss_hot, and 16.8 and 15.1 uA at ff_cold and ff_hot, so it is weakest where S0 needs it most. A floor of VGS/R (an nfet whose VGS sits across 110 squares of res_high_po, held there by a follower whose drain is vbp) should rise at ss and fall at ff.
+- Failure: it gave 16.7 uA at tt and 20.9 uA at ff_cold but only 12.0 uA at ss_cold, where the follower's gate sat at 1.615 V of 1.62 V and its source at 0.48 V. vbp is only 0.50 V there, one pfet VSG of 1.12 V below VDD, so the follower has no room under it.
+- Status: not taken. By the stage's delay of about C VDD / 2I, S0 passes 55% duty only if the floor gives less than about 1.5 ns a stage at the slowest corner, and the loop reaches one period only if it gives more than about 1.25 ns a stage at ff, a corner spread of 1.2 against the present floor's 1.5 (taken as current over VDD, 5.7 uA/V at ss_hot to 8.5 uA/V at ff_cold). A floor that fits needs its own headroom (a folded copy into an NMOS mirror) or a different guard, such as a watchdog on tap 0 clocked from REF.
+
 # Recorded runs
 
 These runs stand outside CI. `make records` runs them through `signoff sim` on the configuration `bench/records/records.toml`, which adds their benches to the project's own. The figures below are from the runs of 2026-12-23 on the final cells unless a line says otherwise.
@@ -100,15 +106,40 @@ The floor bench runs the line on the floor current alone, with the detector's in
 | ff_cold | rail to rail | toggles | rail to rail | toggles |
 | ff_hot | 0.00 to 1.83 V | toggles | 0.07 to 2.01 V | toggles |
 
-Tap 8 does not move at any corner. At ss with 55% duty the controller's clock stops, which is the hang of the second review's first case.
+Tap 8 does not move at any corner. At ss_cold with 55% duty buffered tap 0 stays high, so a loop held there would stop the controller's clock, the hang of the second review's first case. The relock runs below recovered at ss_cold with 55% duty.
 
 ## Slip set at the start
 
 The lock bench with both slip flip-flops started set (`lock_slip_set`, a generated variant of the lock bench) locked at cycle 45 at tt with no function error, phase error -28.2 ps. The flip-flops cleared while ``arm_req`` was low during reset, as the detector's clear intends.
 
-## Duty and relock
+## Duty
 
-The lock bench at 45% and 55% REF duty and the relock deck at tt were still running when these notes were last committed.
+The lock bench at 45% and 55% REF duty (`lock_duty45`, `lock_duty55`, generated variants of the lock bench) at tt, run on 2026-12-23 on the cells of commit 3a0178d, which are those of the CI run:
+
+| Duty | Function errors | Phase error | Lock cycle | K | vctrl | REF to tap 0 |
+|---|---|---|---|---|---|---|
+| 45% | 0 | -29.7 ps | 46 | 0.18 | 0.80 V | 0.93 ns |
+| 55% | 0 | -26.6 ps | 49 | 0.16 | 0.79 V | 0.94 ns |
+
+Every one of the 16 codes read right at both duties, and no tap-0 edge was out of phase with REF. At 50% duty (the CI run) the phase error was -28.1 ps, so duty moves it by about 1.5 ps either way.
+
+## Relock
+
+The relock deck (`relock`) locks dll_top from reset, gates REF off from 1.6 to 2.6 us in its low phase, and pulls RESETB low for 40 ns at 4.2 us. REF's first edge after the gap is at 2.602 us and RESETB rises again at 4.240 us. `relock_duty55`, a generated variant, runs the same deck at 55% REF duty. Runs of 2026-12-23 on the cells of commit 3a0178d:
+
+| Corner | Duty | First LOCK | vctrl before the gap | vctrl at the gap's end | Slip after REF returns | LOCK low after REF returns | Cycles to LOCK after REF returns | Cycles to LOCK after RESETB |
+|---|---|---|---|---|---|---|---|---|
+| tt | 50% | 0.73 us | 0.80 V | 0.9 uV | 18 ns | 27 ns | 90 | 89 |
+| ss_cold | 50% | 0.90 us | 1.03 V | 0.9 uV | 19 ns | 28 ns | 110 | 109 |
+| ss_hot | 50% | 0.83 us | 0.92 V | 2.9 uV | 19 ns | 28 ns | 102 | 101 |
+| ss_cold | 55% | 0.92 us | 1.02 V | 0.9 uV | 19 ns | 27 ns | 115 | 112 |
+| ss_hot | 55% | 0.84 us | 0.91 V | 2.9 uV | 18 ns | 27 ns | 103 | 102 |
+| ff_cold | 50% | 0.65 us | 0.72 V | 0.6 uV | 18 ns | 27 ns | 80 | 79 |
+| ff_hot | 50% | 0.64 us | 0.73 V | 27.3 uV | 18 ns | 27 ns | 78 | 77 |
+
+In every run LOCK stayed high through the gap, since the controller's clock (buffered tap 0) stops with REF, and DN, set by the last tap-8 edge, drained `vctrl` to 0 V. After the gap the slip flip-flop set 18 to 19 ns after REF's first edge, which fits the third tap-0 edge after the gap: the first meets the held DN and resets both flip-flops, the second sets UP with no tap-8 edge behind it, and the third finds UP still set. The controller then dropped LOCK, reset `vctrl` to VDD and locked again, and `vctrl` came back to its value before the gap within 1 mV. Only the figures in the table were measured; the deck saves no tap waveform.
+
+The floor deck, where `vctrl` is held at 0 with REF running and the taps are measured from 100 to 200 ns, found buffered tap 0 stuck high at ss_cold with 55% duty, yet the loop here recovered at that corner and duty. Why was not traced; the difference is that here the line has settled through the gap and the pump acts from the first edges on. The rule that S0 pass REF at `vctrl` = 0 in the steady state is still not met at ss_cold (see `floor_s0` in the pending list). The relock runs had no mismatch.
 
 # CPU time
 
