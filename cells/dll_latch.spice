@@ -4,9 +4,11 @@
 * INPUT INVERTER
 * The tap sees this gate only, so its load does not depend on the latch state.
 * The 4:1 ratio of the stage switches puts the trip near mid-rail, because
-* a tap takes about 2 ns from rail to rail.
-xpi di  d   VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xni di  d   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* a tap takes about 2 ns from rail to rail. That slow edge makes the inverter
+* conduct through for about a nanosecond each way, so it is kept small: at
+* 4/0.15 over 1/0.15 the nine latches drew 98 uW at tt.
+xpi di  d   VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xni di  d   VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * LOCAL CLOCK INVERTER
 xpc clkb clk VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98
