@@ -5,13 +5,13 @@ CONFIG := signoff/dll.toml
 RTL := rtl/dll_lock_ctrl.sv rtl/dll_lock_ctrl_cosim.sv
 VVP := build/rtl/dll_lock_ctrl.vvp
 
-.PHONY: all deps rtl tables test lock signoff pending records clean
+.PHONY: all deps rtl tables test lock layout signoff pending records clean
 
 all: rtl
 
 # PYTHON PACKAGES
 deps:
-	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest matplotlib
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest matplotlib gdstk
 
 # RTL FOR D_COSIM
 rtl: $(VVP)
@@ -24,6 +24,10 @@ $(VVP): $(RTL)
 tables:
 	$(PYTHON) sizing/gmid.py
 	$(PYTHON) sizing/stage.py
+
+# LAYOUT OF THE DELAY LINE
+layout: deps
+	$(PYTHON) layout/dll_vcdl.py --out build/layout/dll_vcdl.gds
 
 # TESTS
 test: deps rtl

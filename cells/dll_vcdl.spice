@@ -8,13 +8,13 @@
 * L = 0.5 um, above the budget's 10, and the NMOS starver 10.4 and 12.3.
 .subckt dll_vcdl_stage in out vbp vbn VDD VSS
 * PMOS starver, W.L = 30 um^2 against the budget's 8 um^2
-xsp  sp   vbp VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xsp  sp   vbp VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=8.7 as=8.7 pd=61.74 ps=61.74
 * PMOS switch, 8 um to balance odd and even intervals between ss_cold and ss_hot
-xmp  out  in  sp  VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp  out  in  sp  VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=1.16 pd=17.16 ps=8.58
 * NMOS switch
 xmn  out  in  sn  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * NMOS starver, W.L = 18 um^2 against the budget's 4 um^2
-xsn  sn   vbn VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xsn  sn   vbn VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=1 ad=2.61 as=2.61 pd=19.74 ps=19.74
 .ends dll_vcdl_stage
 
 * TAP DUMMY BUFFER
@@ -26,10 +26,10 @@ xn  out in VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=
 .ends dll_vcdl_dummy
 
 * V-TO-I, SOURCE-DEGENERATED
-* I = (vctrl - VGS)/R with R = 30 squares of res_high_po (about 10 kOhm),
+* I = (vctrl - VGS)/R with R = 60 squares of res_high_po (about 19 kOhm),
 * so the loop gain follows R.C and not the MOS corner.
-xmvi  vbp  vctrl  nvs  VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xrdeg nvs  VSS    VSS  sky130_fd_pr__res_high_po w=1 l=30
+xmvi  vbp  vctrl  nvs  VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xrdeg nvs  VSS    VSS  sky130_fd_pr__res_high_po w=1 l=60
 
 * FLOOR CURRENT
 * About 10 to 17 uA over the corners at vctrl = 0. V(ng) is one pfet VSG, and
@@ -41,10 +41,11 @@ xmfl  vbp  ng     nfs  VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.
 xrfl  nfs  VSS    VSS  sky130_fd_pr__res_high_po w=1 l=120
 
 * PMOS MIRROR TO VBN
-* 1:3 to the starvers. Same L as the starvers so the ratio holds over corners.
-xmpd  vbp  vbp    VDD  VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmpm  vbn  vbp    VDD  VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmnd  vbn  vbn    VSS  VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 1:6 to the starvers. Each diode is one starver finger, so the ratio holds
+* in layout and over corners.
+xmpd  vbp  vbp    VDD  VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=1.45 pd=20.58 ps=10.29
+xmpm  vbn  vbp    VDD  VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=1.45 pd=20.58 ps=10.29
+xmnd  vbn  vbn    VSS  VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.435 pd=6.58 ps=3.29
 
 * STAGES
 * S0 shapes the reference edge and S9 loads tap 8, so S1 to S8 all see a

@@ -1,0 +1,40 @@
+# Layout of dll_vcdl
+
+`dll_vcdl.py` draws the whole delay line with plain gdstk into `build/layout/dll_vcdl.gds` (`make layout`). Every size, finger count and resistor length is a parameter at the top of the script. `junctions.py` sums the junctions of `build/extracted/dll_vcdl.spice` per schematic device, after `signoff extract signoff/vcdl.toml dll_vcdl`.
+
+## Floorplan
+
+The cell is 159 um by 36 um. The ten stages stand side by side in tap order, all in one orientation, with the mirror column between S4 and S5. The PMOS devices share one n-well row above the NMOS row. The VDD rail and n-tap run along the top, the VSS rail and p-tap below the NMOS row, and a second p-tap rail closes the bottom.
+
+Each stage column holds, from left to right:
+
+- the starver strips, six fingers each with sources on both ends (so the internal node sees three drain regions) and a rail-tied dummy gate at either end,
+- the switch strips, whose gates share one poly bar in the channel between the rows,
+- the output spine in met1, which joins both switches and starts the tap line,
+- the tap's dummy inverter input (taps 1 to 7 and s9), one poly gate through both rows.
+
+The tap lines run in met1 along the channel from each spine to the next stage's gate bar. The vbp bus runs over the PMOS gate bars at the top and the vbn bus over the NMOS gate bars at the bottom.
+
+The mirror column holds the vbp diode and its copy into the vbn branch, each one starver finger (10/0.5) in the starver row beside a rail-tied dummy, the vbn diode as one NMOS starver finger (3/1), and the floor pfet. Four met2 tracks take VSS, ng, vbn and vbp between the rows and down to the bias row.
+
+Below the VSS rail lie the resistors, eight straight res_high_po segments of 1 um by 60 um joined by met1 at their heads (degeneration one segment, floor gate five, floor source two), and the V-to-I and floor nfets in one row with a rail-tied dummy at each end.
+
+Tap 4 crosses the mirror column, so its route is about 9.5 um longer than the others.
+
+## Drawn junctions
+
+Diffusion regions are 0.29 um wide and contacted, between gates and at the ends. Magic splits a shared region between its two fingers and counts the gate edges in the perimeter, so an end region gives ad = 0.29 W and pd = 2 W + 0.58, as in the kit's own convention. The sums per device, now also in `cells/dll_vcdl.spice` (um^2 and um):
+
+| Device | W/L | Fingers | ad | as | pd | ps |
+|---|---|---|---|---|---|---|
+| xsp (drain sp) | 60/0.5 | 6 | 8.7 | 8.7 | 61.74 | 61.74 |
+| xmp (drain out, source sp) | 8/0.15 | 2 | 2.32 | 1.16 | 17.16 | 8.58 |
+| xmn | 2/0.15 | 1 | 0.58 | 0.58 | 4.58 | 4.58 |
+| xsn (drain sn) | 18/1 | 6 | 2.61 | 2.61 | 19.74 | 19.74 |
+| xmpd | 10/0.5 | 1 | 2.9 | 1.45 | 20.58 | 10.29 |
+| xmpm | 10/0.5 | 1 | 2.9 | 1.45 | 20.58 | 10.29 |
+| xmnd | 3/1 | 1 | 0.87 | 0.435 | 6.58 | 3.29 |
+| xmvi (drain vbp in the middle) | 10/1 | 2 | 1.45 | 2.9 | 10.58 | 21.16 |
+| xmpg, xmfl, tap dummies | | 1 | 0.29 W | 0.29 W | 2 W + 0.58 | 2 W + 0.58 |
+
+The node sp now carries 8.7 um^2 of starver drain and 1.16 um^2 of switch source, where the schematic had assumed 17.4 and 2.32.
