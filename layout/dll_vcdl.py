@@ -1,5 +1,4 @@
 import argparse
-import math
 import pathlib
 
 import gdstk
@@ -9,8 +8,6 @@ STARVER_P_W, STARVER_P_L, STARVER_P_NF = 10.0, 0.5, 6
 SWITCH_P_W, SWITCH_P_L, SWITCH_P_NF = 4.0, 0.15, 2
 SWITCH_N_W, SWITCH_N_L, SWITCH_N_NF = 2.0, 0.15, 1
 STARVER_N_W, STARVER_N_L, STARVER_N_NF = 3.0, 1.0, 6
-DIODE_P_FINGERS = 1          # xmpd and xmpm, each a starver finger
-DIODE_N_FINGERS = 1          # xmnd, a starver finger
 V2I_W, V2I_L, V2I_NF = 10.0, 1.0, 2
 TAP_DUMMY_P_W, TAP_DUMMY_P_L = 4.0, 0.5
 TAP_DUMMY_N_W, TAP_DUMMY_N_L = 2.0, 0.5
@@ -60,25 +57,28 @@ PAD = 0.32          # met1/met2 pad around a via
 PTAP_Y = (0.0, 0.41)
 VSS_RAIL_Y = (-0.3, 0.5)
 VBN_Y = 0.885                     # bottom pads and vbn bus
-N_TOP = 4.31
-P_BOTTOM = 5.4
+N_TOP = VBN_Y + 0.425 + STARVER_N_W
+P_BOTTOM = N_TOP + 1.09
 TAP_Y = (N_TOP + P_BOTTOM) / 2 - 0.005  # middle pads and tap lines
 VBP_Y = P_BOTTOM + STARVER_P_W + 0.425
 NTAP_Y = (P_BOTTOM + STARVER_P_W + 0.9, P_BOTTOM + STARVER_P_W + 1.31)
 VDD_RAIL_Y = (NTAP_Y[0] - 0.15, NTAP_Y[1] + 0.29)
 NWELL_Y = (N_TOP + 0.39, NTAP_Y[1] + 0.29)
-SN_Y = 2.8
-OUT_N_Y = 3.8
-OUT_P_Y = 6.2
-SP_Y = 7.5
+SN_Y = N_TOP - 0.75 * SWITCH_N_W
+OUT_N_Y = N_TOP - 0.25 * SWITCH_N_W
+OUT_P_Y = P_BOTTOM + 0.25 * SWITCH_P_W
+SP_Y = P_BOTTOM + 0.75 * SWITCH_P_W
+FLOOR_NG_Y = P_BOTTOM + 0.5 * FLOOR_P_W
+FLOOR_VSS_Y = P_BOTTOM + FLOOR_P_W + 0.3
+VBN_PAD_Y = FLOOR_VSS_Y + 0.7
 
 # BIAS ROW BELOW THE VSS RAIL
 RES_PITCH = 2.0
 RES_TOP = -2.0
 V2I_TOP = -3.0
 NVS_Y = -2.5
-VBP_LOW_Y = -5.5
-NFS_PAD_Y = -4.0
+VBP_LOW_Y = V2I_TOP - 0.5 * min(V2I_W / V2I_NF, FLOOR_N_W)
+NFS_PAD_Y = V2I_TOP - 0.2 * FLOOR_N_W
 
 
 def snap(value):
@@ -105,12 +105,10 @@ class Drawing:
     def mcon(self, x, y):
         self.cut(MCON, x, y)
 
-    def via(self, x, y, m1=True, m2=True):
+    def via(self, x, y):
         self.cut(VIA, x, y, 0.15)
-        if m1:
-            self.rect(MET1, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
-        if m2:
-            self.rect(MET2, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
+        self.rect(MET1, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
+        self.rect(MET2, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
 
     def strap(self, x0, x1, y):
         self.rect(MET1, x0 - STRAP / 2, y - STRAP / 2, x1 + STRAP / 2, y + STRAP / 2)
@@ -120,6 +118,7 @@ class Drawing:
 
     def gate_pad(self, x, y, mcon=True):
         """Poly contact on a gate or bar, with its li pad and npc."""
+        self.rect(POLY, x - 0.165, y - 0.175, x + 0.165, y + 0.175)
         self.cut(LICON, x, y)
         self.rect(LI, x - CUT / 2, y - 0.175, x + CUT / 2, y + 0.175)
         self.rect(NPC, x - 0.185, y - 0.185, x + 0.185, y + 0.185)
@@ -318,11 +317,13 @@ def stage(d, x0, out, tap_dummy):
         dn = d.strip(x0 + dummy_x, N_TOP - TAP_DUMMY_N_W, TAP_DUMMY_N_W, TAP_DUMMY_N_L, ["VSS", "dout"])
         x = dp.gates[0]
         d.rect(POLY, x - l / 2, dn.y0 - ENDCAP, x + l / 2, dp.y1 + ENDCAP)
-        d.gate_pad(x, TAP_Y)
+        # a short gate moves its contact off the drain column that crosses the channel
+        pad = x - max(0.0, 0.36 - (SD + l) / 2)
+        d.gate_pad(pad, TAP_Y)
         d.li_column(dp.regions[1], dn.li_bottom, dp.li_top)
         d.li_column(dp.regions[0], dp.li_top - 0.1, NTAP_Y[0] + 0.05)
         d.li_column(dn.regions[0], PTAP_Y[1] - 0.05, dn.li_bottom + 0.1)
-        tap_end = x
+        tap_end = pad
     d.strap(spine, tap_end, TAP_Y)
     if out.startswith("tap"):
         d.label(out, spine + 0.4, TAP_Y)
@@ -422,24 +423,24 @@ def build(name):
     pg = d.strip(pm.x1 + GAP, P_BOTTOM, FLOOR_P_W, FLOOR_P_L, ["ng", "VSS"])
     d.finger(pg, 0, TAP_Y - 0.175, pg.y1 + ENDCAP)
     d.gate_pad(pg.gates[0], TAP_Y, mcon=False)
-    d.li_column(pg.regions[1], TAP_Y - 0.175, pg.li_bottom + 0.1)
+    d.li_column(pg.regions[1], TAP_Y - 0.175, FLOOR_VSS_Y + 0.17)
     d.rect(LI, pg.gates[0] - CUT / 2, TAP_Y - 0.175, pg.regions[1] + CUT / 2, TAP_Y + 0.175)
 
     tracks = [snap(pg.x1 + 0.6 + i * 0.7) for i in range(4)]
     t_vss, t_ng, t_vbn, t_vbp = tracks
-    d.mcon(pg.regions[1], 6.8)
-    d.strap(pg.regions[1], t_vss, 6.8)
-    d.via(t_vss, 6.8)
+    d.mcon(pg.regions[1], FLOOR_VSS_Y)
+    d.strap(pg.regions[1], t_vss, FLOOR_VSS_Y)
+    d.via(t_vss, FLOOR_VSS_Y)
     d.via(t_vss, 0.1)
-    d.track(t_vss, 0.1 - PAD / 2, 6.8 + PAD / 2)
-    d.mcon(pg.regions[0], 6.0)
-    d.strap(pg.regions[0], t_ng, 6.0)
-    d.via(t_ng, 6.0)
-    d.mcon(pm.regions[2], 8.0)
-    d.strap(pm.regions[2], t_vbn, 8.0)
-    d.via(t_vbn, 8.0)
+    d.track(t_vss, 0.1 - PAD / 2, FLOOR_VSS_Y + PAD / 2)
+    d.mcon(pg.regions[0], FLOOR_NG_Y)
+    d.strap(pg.regions[0], t_ng, FLOOR_NG_Y)
+    d.via(t_ng, FLOOR_NG_Y)
+    d.mcon(pm.regions[2], VBN_PAD_Y)
+    d.strap(pm.regions[2], t_vbn, VBN_PAD_Y)
+    d.via(t_vbn, VBN_PAD_Y)
     d.via(t_vbn, VBN_Y)
-    d.track(t_vbn, VBN_Y - PAD / 2, 8.0 + PAD / 2)
+    d.track(t_vbn, VBN_Y - PAD / 2, VBN_PAD_Y + PAD / 2)
     d.via(t_vbp, VBP_Y)
 
     # RAILS, TAPS, WELL, IMPLANTS
@@ -480,13 +481,20 @@ def build(name):
     ng_end, vdd_end = chain(degeneration, floor_gate)
     nfs_end, vss_end = chain(degeneration + floor_gate, floor_source)
 
-    d.rect(MET1, deg_end[0] - 1.015, deg_end[1], deg_end[0] + 1.015, VSS_RAIL_Y[0] + 0.1)
     bottom_tap = (ys[-1] - RES_W / 2 - 1.5, ys[-1] - RES_W / 2 - 1.09)
     d.tap_row(0.6, width - 0.3, *bottom_tap)
     d.rect(MET1, 0.6, bottom_tap[0] - 0.3, width - 0.3, bottom_tap[1] + 0.3)
     d.rect(PSDM, 0.475, bottom_tap[0] - IMPLANT, width - 0.175, bottom_tap[1] + IMPLANT)
     d.rect(MET1, 0.6, bottom_tap[0] - 0.3, 0.9, VSS_RAIL_Y[1])
-    d.rect(MET1, vss_end[0] - 1.015, bottom_tap[1], vss_end[0] + 1.015, vss_end[1])
+
+    # VSS ends: left heads reach the strap beside the block, the last segment the bottom rail
+    for x, y in (deg_end, vss_end):
+        if x == head_l:
+            d.rect(MET1, 0.6, y - 0.3, x, y + 0.3)
+        elif y == ys[-1]:
+            d.rect(MET1, x - 1.015, bottom_tap[1], x + 1.015, y)
+        else:
+            raise SystemExit("a resistor's VSS end lands on an inner right head; change its segment count")
     vdd_track = snap(vdd_end[0])
     d.via(vdd_track, vdd_end[1])
     d.via(vdd_track, (VDD_RAIL_Y[0] + VDD_RAIL_Y[1]) / 2)
@@ -495,15 +503,15 @@ def build(name):
     # V-TO-I AND FLOOR NFET ROW, END DUMMIES ON BOTH SIDES
     x = tracks[-1] + 1.0
     row = []
-    for nets, w in ((["VSS", "VSS"], V2I_W / V2I_NF),
-                    (alternate(V2I_NF, "nvs", "vbp"), V2I_W / V2I_NF),
-                    (["vbp", "nfs"], FLOOR_N_W),
-                    (["VSS", "VSS"], V2I_W / V2I_NF)):
-        s = d.strip(x, V2I_TOP - w, w, V2I_L, nets)
+    for nets, w, l in ((["VSS", "VSS"], V2I_W / V2I_NF, V2I_L),
+                       (alternate(V2I_NF, "nvs", "vbp"), V2I_W / V2I_NF, V2I_L),
+                       (["vbp", "nfs"], FLOOR_N_W, FLOOR_N_L),
+                       (["VSS", "VSS"], V2I_W / V2I_NF, V2I_L)):
+        s = d.strip(x, V2I_TOP - w, w, l, nets)
         row.append(s)
         x = s.x1 + GAP
     dummy_l, vi, fl, dummy_r = row
-    d.rect(NSDM, dummy_l.x0 - IMPLANT, V2I_TOP - V2I_W / V2I_NF - IMPLANT, dummy_r.x1 + IMPLANT, V2I_TOP + IMPLANT)
+    d.rect(NSDM, dummy_l.x0 - IMPLANT, min(s.y0 for s in row) - IMPLANT, dummy_r.x1 + IMPLANT, V2I_TOP + IMPLANT)
     for s in (dummy_l, dummy_r):
         y = s.y0 - 0.425
         d.finger(s, 0, y - 0.175, s.y1 + ENDCAP)
@@ -521,13 +529,14 @@ def build(name):
     d.rect(MET1, vi.gates[0] - STRAP / 2, vctrl_y - STRAP / 2, width - 0.3, vctrl_y + STRAP / 2)
     d.label("vctrl", width - 1.0, vctrl_y)
 
-    ng_y = fl.y0 - 0.425
+    # the floor gate contact sits below the vctrl strap, so both can cross the row
+    ng_y = min(vi.y0, fl.y0) - 1.125
     d.finger(fl, 0, ng_y - 0.175, fl.y1 + ENDCAP)
     d.gate_pad(fl.gates[0], ng_y)
     d.strap(t_ng, fl.gates[0], ng_y)
     d.via(t_ng, ng_y)
     d.via(t_ng, ng_end[1])
-    d.track(t_ng, ng_y - PAD / 2, 6.0 + PAD / 2)
+    d.track(t_ng, ng_y - PAD / 2, FLOOR_NG_Y + PAD / 2)
     d.strap(ng_end[0], t_ng, ng_end[1])
 
     for column in vi.columns("nvs"):
@@ -543,7 +552,6 @@ def build(name):
 
     nfs_x = fl.columns("nfs")[0]
     d.mcon(nfs_x, NFS_PAD_Y)
-    d.rect(MET1, nfs_x - PAD / 2, NFS_PAD_Y - PAD / 2, nfs_x + PAD / 2, NFS_PAD_Y + PAD / 2)
     d.via(nfs_x, NFS_PAD_Y)
     d.via(nfs_x, nfs_end[1])
     d.track(nfs_x, nfs_end[1] - PAD / 2, NFS_PAD_Y + PAD / 2)

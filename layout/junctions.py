@@ -1,4 +1,3 @@
-"""Sums the extracted junction areas and perimeters of dll_vcdl per schematic device."""
 import argparse
 import collections
 import re

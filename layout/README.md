@@ -1,10 +1,12 @@
 # Layout of dll_vcdl
 
-`dll_vcdl.py` draws the whole delay line with plain gdstk into `build/layout/dll_vcdl.gds` (`make layout`). Every size, finger count and resistor length is a parameter at the top of the script. `junctions.py` sums the junctions of `build/extracted/dll_vcdl.spice` per schematic device, after `signoff extract signoff/vcdl.toml dll_vcdl`.
+`dll_vcdl.py` draws the whole delay line with plain gdstk into `build/layout/dll_vcdl.gds` (`make layout`). Every W, L, finger count and resistor length is a parameter at the top of the script. `junctions.py` sums the junctions of `build/extracted/dll_vcdl.spice` per schematic device, after `signoff extract signoff/vcdl.toml dll_vcdl`. `plot.py` renders the picture in `doc/dll_vcdl_layout.png`:
+
+    klayout -zz -rd gds=build/layout/dll_vcdl.gds -rd png=doc/dll_vcdl_layout.png -r layout/plot.py
 
 ## Floorplan
 
-The cell is 159 um by 36 um. The ten stages stand side by side in tap order, all in one orientation, with the mirror column between S4 and S5. The PMOS devices share one n-well row above the NMOS row. The VDD rail and n-tap run along the top, the VSS rail and p-tap below the NMOS row, and a second p-tap rail closes the bottom.
+The cell is 159 um by 36 um (5,690 um^2). The ten stages stand side by side in tap order, all in one orientation, with the mirror column between S4 and S5. The PMOS devices share one n-well row above the NMOS row. The VDD rail and n-tap run along the top, the VSS rail and p-tap below the NMOS row, and a second p-tap rail closes the bottom.
 
 Each stage column holds, from left to right:
 
@@ -13,17 +15,17 @@ Each stage column holds, from left to right:
 - the output spine in met1, which joins both switches and starts the tap line,
 - the tap's dummy inverter input (taps 1 to 7 and s9), one poly gate through both rows.
 
-The tap lines run in met1 along the channel from each spine to the next stage's gate bar. The vbp bus runs over the PMOS gate bars at the top and the vbn bus over the NMOS gate bars at the bottom.
+The tap lines run in met1 along the channel from each spine to the next stage's gate bar. The vbp bus runs over the PMOS gate bars at the top and the vbn bus over the NMOS gate bars at the bottom. Rail-tied dummy strips close both rows on the right.
 
 The mirror column holds the vbp diode and its copy into the vbn branch, each one starver finger (10/0.5) in the starver row beside a rail-tied dummy, the vbn diode as one NMOS starver finger (3/1), and the floor pfet. Four met2 tracks take VSS, ng, vbn and vbp between the rows and down to the bias row.
 
-Below the VSS rail lie the resistors, eight straight res_high_po segments of 1 um by 60 um joined by met1 at their heads (degeneration one segment, floor gate five, floor source two), and the V-to-I and floor nfets in one row with a rail-tied dummy at each end.
+Below the VSS rail lie the resistors, eight straight res_high_po segments of 1 um by 60 um joined by met1 at their heads (degeneration one segment, floor gate five, floor source two), and the V-to-I and floor nfets in one row with a rail-tied dummy at each end. The degeneration resistor is one segment, so its extracted model equals the schematic's. The floor resistors have one head resistance per segment in the extracted netlist, about 1% above the schematic.
 
-Tap 4 crosses the mirror column, so its route is about 9.5 um longer than the others.
+Tap 4 crosses the mirror column, so its route is 9.5 um longer than the others. Magic gives it 2.7 fF to the rails against 2.0 fF on taps 1 to 7.
 
 ## Drawn junctions
 
-Diffusion regions are 0.29 um wide and contacted, between gates and at the ends. Magic splits a shared region between its two fingers and counts the gate edges in the perimeter, so an end region gives ad = 0.29 W and pd = 2 W + 0.58, as in the kit's own convention. The sums per device, now also in `cells/dll_vcdl.spice` (um^2 and um):
+Diffusion regions are 0.29 um wide and contacted, between gates and at the ends. Magic splits a shared region between its two fingers and counts the gate edges in the perimeter, so an end region gives ad = 0.29 W and pd = 2 W + 0.58, as in the kit's own convention. The sums per device, also in `cells/dll_vcdl.spice` (um^2 and um):
 
 | Device | W/L | Fingers | ad | as | pd | ps |
 |---|---|---|---|---|---|---|
@@ -38,3 +40,21 @@ Diffusion regions are 0.29 um wide and contacted, between gates and at the ends.
 | xmpg, xmfl, tap dummies | | 1 | 0.29 W | 0.29 W | 2 W + 0.58 | 2 W + 0.58 |
 
 The node sp now carries 8.7 um^2 of starver drain and 1.16 um^2 of switch source, where the schematic had assumed 17.4 and 2.32.
+
+## Trim bench
+
+The row line_tap_interval runs `bench/line.py` once for each corner and sample. It drives clkin from a 125 MHz, 50 Ohm source with 100 ps edges through dll_refbuf, loads every tap with a dll_latch input, a 50 fF cap_mim_m3_1 bus and 8 fF of route, and hangs the disarmed dll_pfd on taps 0 and 8 and the idle dll_cp on vbp and vbn. One ngspice run bisects vctrl between 0.4 V and VDD in 12 steps (alterparam and reset keep the sample's mismatch). The second rising tap-0 edge is traced through the line at VDD/2, and the step counts as fast when tap 8 follows within 8 ns. A final run at the last midpoint prints the eight intervals, the line delay and vctrl. The script exits non-zero on any ngspice error other than a tap-8 edge missed during the search, on a missing edge in the final run, and when the final delay is more than 20 ps from one period. A run takes about 40 s of CPU.
+
+## Sign-off
+
+All figures come from `signoff run -j 2 signoff/vcdl.toml` on the layout of this commit.
+
+| Check | Result |
+|---|---|
+| drc | no violation in Magic's full rules or the kit's KLayout deck (FEOL, BEOL, off-grid, one thread) |
+| lvs | match, rail-tied dummies dropped |
+| line_tap_interval, ss_cold, 16 samples | 0.8625 to 1.1049 ns at vctrl 0.878 to 0.944 V |
+| line_tap_interval, ss_hot, 16 samples | 0.9136 to 1.1098 ns at vctrl 0.734 to 0.789 V |
+| fault vbp_diode_open | caught by lvs |
+
+The intervals alternate. On the drawn line a falling tap (1, 3, 5, 7) comes on average 0.945 ns after its input at ss_cold and 1.048 ns at ss_hot, and a rising tap 1.055 and 0.952 ns (16 samples each). The schematic without mismatch gives 0.910 and 1.089 ns at ss_cold, but equal intervals at ss_hot. The drawn sp node carries about 5 fF of wiring (2.8 fF to VDD and 1.7 fF to vbp beside the starver gates) against 2 fF on sn, which speeds the rising edges. An imbalance of about 50 ps at both corners is above the 30 ps that the architecture's tap interval budget allows for rise and fall, so the switches need rebalancing on the drawn line.
