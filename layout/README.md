@@ -21,7 +21,7 @@ The mirror column holds the vbp diode and its copy into the vbn branch, each one
 
 Below the VSS rail lie the resistors, eight straight res_high_po segments of 1 um by 60 um joined by met1 at their heads (degeneration one segment, floor gate five, floor source two), and the V-to-I and floor nfets in one row with a rail-tied dummy at each end. The degeneration resistor is one segment, so its extracted model equals the schematic's. The floor resistors have one head resistance per segment in the extracted netlist, about 1% above the schematic.
 
-Tap 4 crosses the mirror column, so its route is 9.5 um longer than the others. Magic gives it 2.7 fF to the rails against 2.0 fF on taps 1 to 7.
+Tap 4 crosses the mirror column, so its route is 9.5 um longer than the others. Magic gives it 2.8 fF to the rails against 2.0 fF on taps 1 to 7.
 
 ## Drawn junctions
 
@@ -43,7 +43,7 @@ The node sp now carries 8.7 um^2 of starver drain and 1.16 um^2 of switch source
 
 ## Trim bench
 
-The row line_tap_interval runs `bench/line.py` once for each corner and sample. It drives clkin from a 125 MHz, 50 Ohm source with 100 ps edges through dll_refbuf, loads every tap with a dll_latch input, a 50 fF cap_mim_m3_1 bus and 8 fF of route, and hangs the disarmed dll_pfd on taps 0 and 8 and the idle dll_cp on vbp and vbn. One ngspice run bisects vctrl between 0.4 V and VDD in 12 steps (alterparam and reset keep the sample's mismatch). The second rising tap-0 edge is traced through the line at VDD/2, and the step counts as fast when tap 8 follows within 8 ns. A final run at the last midpoint prints the eight intervals, the line delay and vctrl. The script exits non-zero on any ngspice error other than a tap-8 edge missed during the search, on a missing edge in the final run, and when the final delay is more than 20 ps from one period. A run takes about 40 s of CPU.
+The row line_tap_interval runs `bench/line.py` once for each corner and sample. It drives clkin from a 125 MHz, 50 Ohm source with 100 ps edges through dll_refbuf, loads every tap with a dll_latch input, a 50 fF cap_mim_m3_1 bus and 8 fF of route, and hangs the disarmed dll_pfd on taps 0 and 8 and the idle dll_cp on vbp and vbn. One ngspice run bisects vctrl between 0.4 V and VDD in 12 steps (alterparam and reset keep the sample's mismatch). The second rising tap-0 edge is traced through the line at VDD/2, and the step counts as fast when tap 8 follows within 8 ns. A final run at the last midpoint prints the eight intervals, the line delay and vctrl. The script exits non-zero on any ngspice error other than a tap-8 edge missed during the search, on a missing edge in the final run, and when the final delay is more than 20 ps from one period. A run takes about 30 s of CPU.
 
 ## Sign-off
 
@@ -53,8 +53,8 @@ All figures come from `signoff run -j 2 signoff/vcdl.toml` on the layout of this
 |---|---|
 | drc | no violation in Magic's full rules or the kit's KLayout deck (FEOL, BEOL, off-grid, one thread) |
 | lvs | match, rail-tied dummies dropped |
-| line_tap_interval, ss_cold, 16 samples | 0.8625 to 1.1049 ns at vctrl 0.878 to 0.944 V |
-| line_tap_interval, ss_hot, 16 samples | 0.9136 to 1.1098 ns at vctrl 0.734 to 0.789 V |
+| line_tap_interval, ss_cold, 16 samples | 0.8625 to 1.1046 ns at vctrl 0.877 to 0.944 V |
+| line_tap_interval, ss_hot, 16 samples | 0.9134 to 1.1103 ns at vctrl 0.734 to 0.789 V |
 | fault vbp_diode_open | caught by lvs |
 
 The intervals alternate. On the drawn line a falling tap (1, 3, 5, 7) comes on average 0.945 ns after its input at ss_cold and 1.048 ns at ss_hot, and a rising tap 1.055 and 0.952 ns (16 samples each). The schematic without mismatch gives 0.910 and 1.089 ns at ss_cold, but equal intervals at ss_hot. The drawn sp node carries about 5 fF of wiring (2.8 fF to VDD and 1.7 fF to vbp beside the starver gates) against 2 fF on sn, which speeds the rising edges. An imbalance of about 50 ps at both corners is above the 30 ps that the architecture's tap interval budget allows for rise and fall, so the switches need rebalancing on the drawn line.
