@@ -7,26 +7,26 @@
 * gm/ID tables give the PMOS starver 12.9 (tt) and 14.1 (ss_cold) at
 * L = 0.5 um, above the budget's 10, and the NMOS starver 10.4 and 12.3.
 .subckt dll_vcdl_stage in out vbp vbn VDD VSS
-* PMOS starver, 6 fingers of 10/0.5 (W.L = 30 um^2), drains inside so that
-* sp carries three shared regions only
-xsp1 sp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=1.45 as=2.9 pd=10.29 ps=20.58
+* PMOS starver, 6 fingers of 10/0.5 (W.L = 30 um^2). Drains inside, and the end
+* sources shared with rail-tied dummies, as drawn.
+xsp1 sp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=1.45 as=1.45 pd=10.29 ps=10.29
 xsp2 sp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=1.45 as=1.45 pd=10.29 ps=10.29
 xsp3 sp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=1.45 as=1.45 pd=10.29 ps=10.29
 xsp4 sp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=1.45 as=1.45 pd=10.29 ps=10.29
 xsp5 sp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=1.45 as=1.45 pd=10.29 ps=10.29
-xsp6 sp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=1.45 as=2.9 pd=10.29 ps=20.58
+xsp6 sp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=1.45 as=1.45 pd=10.29 ps=10.29
 * PMOS switch, 2 fingers of 4 um around one shared source on sp
 xmp1 out in sp VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
 xmp2 out in sp VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
 * NMOS switch
 xmn  out in sn VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * NMOS starver, 6 fingers of 3/1 (W.L = 18 um^2), the vbn diode's finger
-xsn1 sn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xsn1 sn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.435 as=0.435 pd=3.29 ps=3.29
 xsn2 sn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.435 as=0.435 pd=3.29 ps=3.29
 xsn3 sn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.435 as=0.435 pd=3.29 ps=3.29
 xsn4 sn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.435 as=0.435 pd=3.29 ps=3.29
 xsn5 sn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.435 as=0.435 pd=3.29 ps=3.29
-xsn6 sn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xsn6 sn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.435 as=0.435 pd=3.29 ps=3.29
 .ends dll_vcdl_stage
 
 * TAP DUMMY BUFFER
@@ -41,7 +41,8 @@ xn  out in VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=
 * I = (vctrl - VGS)/R with R = 60 squares of res_high_po (about 20 kOhm),
 * so the loop gain follows R.C and not the MOS corner. R doubled with the
 * 1:6 mirror keeps the stage current per volt, and so K.
-xmvi  vbp  vctrl  nvs  VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmvi1 vbp  vctrl  nvs  VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=0.725 as=1.45 pd=5.29 ps=10.58
+xmvi2 vbp  vctrl  nvs  VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=0.725 as=1.45 pd=5.29 ps=10.58
 xrdeg nvs  VSS    VSS  sky130_fd_pr__res_high_po w=1 l=60
 
 * FLOOR CURRENT
@@ -56,9 +57,9 @@ xrfl  nfs  VSS    VSS  sky130_fd_pr__res_high_po w=1 l=240
 * PMOS MIRROR TO VBN
 * 1:6 to the starvers, each diode one starver finger, so the ratio holds over
 * corners and in layout. The 1:3 mirror cost 41 uW more at tt.
-xmpd  vbp  vbp    VDD  VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmpm  vbn  vbp    VDD  VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmnd  vbn  vbn    VSS  VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmpd  vbp  vbp    VDD  VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=1.45 pd=20.58 ps=10.29
+xmpm  vbn  vbp    VDD  VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=1.45 pd=20.58 ps=10.29
+xmnd  vbn  vbn    VSS  VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.435 pd=6.58 ps=3.29
 
 * STAGES
 * S0 shapes the reference edge and S9 loads tap 8, so S1 to S8 all see a
