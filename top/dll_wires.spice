@@ -1,17 +1,19 @@
-* Estimated wire loads of dll_core, one line a net
+* Estimated routes between the blocks of dll_core, one line a net. The wiring
+* inside the drawn line comes from its extraction, so only the routes from
+* the line to the other blocks stand here.
 cw_clkin    clkin    VSS 4f
-cw_tap0     tap0     VSS 8f
-cw_tap1     TAP1     VSS 8f
-cw_tap2     TAP2     VSS 8f
-cw_tap3     TAP3     VSS 8f
-cw_tap4     TAP4     VSS 8f
-cw_tap5     TAP5     VSS 8f
-cw_tap6     TAP6     VSS 8f
-cw_tap7     TAP7     VSS 8f
-cw_tap8     TAP8     VSS 8f
+cw_tap0     tap0     VSS 6f
+cw_tap1     TAP1     VSS 6f
+cw_tap2     TAP2     VSS 6f
+cw_tap3     TAP3     VSS 6f
+cw_tap4     TAP4     VSS 6f
+cw_tap5     TAP5     VSS 6f
+cw_tap6     TAP6     VSS 6f
+cw_tap7     TAP7     VSS 6f
+cw_tap8     TAP8     VSS 6f
 cw_vctrl    vctrl    VSS 10f
-cw_vbp      vbp      VSS 10f
-cw_vbn      vbn      VSS 10f
+cw_vbp      vbp      VSS 5f
+cw_vbn      vbn      VSS 5f
 cw_up_b     up_b     VSS 3f
 cw_dn       dn       VSS 3f
 cw_ref_buf  ref_buf  VSS 6f
