@@ -33,18 +33,19 @@ cwclk clkin 0 4f
 vctrl vctrl 0 {{vctrl_set}}
 xline clkin vctrl tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vbp vbn VDD 0 dll_vcdl
 xcp VDD 0 vbp vbn vctrl VDD 0 dll_cp
-cwvbp vbp 0 10f
-cwvbn vbn 0 10f
+cwvbp vbp 0 5f
+cwvbn vbn 0 5f
 
 * DETECTOR ON TAPS 0 AND 8, DISARMED
 xpfd tap0 tap8 0 up_b dn slip ref_buf fb_buf clk_ctrl VDD 0 dll_pfd
 
 * TAP LOADS
-* one phase latch with its clock tied low, the 50 fF bus and the core's wire estimate
+* one phase latch with its clock tied low, the 50 fF bus and the estimated
+* route to them outside the line
 .subckt line_tapload tap VDD VSS
 xlatch tap VSS q qb VDD VSS dll_latch
 xbus   tap VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-cwire  tap VSS 8f
+cwire  tap VSS 6f
 .ends line_tapload
 {loads}
 
