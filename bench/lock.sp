@@ -17,22 +17,22 @@ rresetb resetb_src RESETB 50
 
 * STOP
 * Sixteen edges 9 ns apart step through the eight bins twice. The first one
-* falls 1.4 ns after REF edge 243 (cycle 240 after reset). The latch clock
-* then comes about 0.55 ns after its tap's crossing at tt and about 0.15 ns
-* later at ss, where the stop buffer is slower. That keeps it past the
-* latch's aperture (0.15 to 0.4 ns) and clear of the next tap edge when the
-* odd and even intervals differ by 200 ps.
-vstop stop_src 0 pwl(0 0 1947.40n 0 1947.50n {vdd} 1949.50n {vdd} 1949.60n 0 1956.40n 0
-+ 1956.50n {vdd} 1958.50n {vdd} 1958.60n 0 1965.40n 0 1965.50n {vdd} 1967.50n {vdd}
-+ 1967.60n 0 1974.40n 0 1974.50n {vdd} 1976.50n {vdd} 1976.60n 0 1983.40n 0
-+ 1983.50n {vdd} 1985.50n {vdd} 1985.60n 0 1992.40n 0 1992.50n {vdd} 1994.50n {vdd}
-+ 1994.60n 0 2001.40n 0 2001.50n {vdd} 2003.50n {vdd} 2003.60n 0 2010.40n 0
-+ 2010.50n {vdd} 2012.50n {vdd} 2012.60n 0 2019.40n 0 2019.50n {vdd} 2021.50n {vdd}
-+ 2021.60n 0 2028.40n 0 2028.50n {vdd} 2030.50n {vdd} 2030.60n 0 2037.40n 0
-+ 2037.50n {vdd} 2039.50n {vdd} 2039.60n 0 2046.40n 0 2046.50n {vdd} 2048.50n {vdd}
-+ 2048.60n 0 2055.40n 0 2055.50n {vdd} 2057.50n {vdd} 2057.60n 0 2064.40n 0
-+ 2064.50n {vdd} 2066.50n {vdd} 2066.60n 0 2073.40n 0 2073.50n {vdd} 2075.50n {vdd}
-+ 2075.60n 0 2082.40n 0 2082.50n {vdd} 2084.50n {vdd} 2084.60n 0)
+* falls 1.4 ns after REF edge 203 (cycle 200 after reset), once the power
+* window has closed. The latch clock then comes about 0.55 ns after its tap's
+* crossing at tt and about 0.15 ns later at ss, where the stop buffer is
+* slower. That keeps it past the latch's aperture (0.15 to 0.4 ns) and clear
+* of the next tap edge when the odd and even intervals differ by 200 ps.
+vstop stop_src 0 pwl(0 0 1627.40n 0 1627.50n {vdd} 1629.50n {vdd} 1629.60n 0 1636.40n 0
++ 1636.50n {vdd} 1638.50n {vdd} 1638.60n 0 1645.40n 0 1645.50n {vdd} 1647.50n {vdd}
++ 1647.60n 0 1654.40n 0 1654.50n {vdd} 1656.50n {vdd} 1656.60n 0 1663.40n 0
++ 1663.50n {vdd} 1665.50n {vdd} 1665.60n 0 1672.40n 0 1672.50n {vdd} 1674.50n {vdd}
++ 1674.60n 0 1681.40n 0 1681.50n {vdd} 1683.50n {vdd} 1683.60n 0 1690.40n 0
++ 1690.50n {vdd} 1692.50n {vdd} 1692.60n 0 1699.40n 0 1699.50n {vdd} 1701.50n {vdd}
++ 1701.60n 0 1708.40n 0 1708.50n {vdd} 1710.50n {vdd} 1710.60n 0 1717.40n 0
++ 1717.50n {vdd} 1719.50n {vdd} 1719.60n 0 1726.40n 0 1726.50n {vdd} 1728.50n {vdd}
++ 1728.60n 0 1735.40n 0 1735.50n {vdd} 1737.50n {vdd} 1737.60n 0 1744.40n 0
++ 1744.50n {vdd} 1746.50n {vdd} 1746.60n 0 1753.40n 0 1753.50n {vdd} 1755.50n {vdd}
++ 1755.60n 0 1762.40n 0 1762.50n {vdd} 1764.50n {vdd} 1764.60n 0)
 rstop stop_src STOP 50
 
 * DEVICE UNDER TEST
@@ -57,7 +57,11 @@ xcode2_load CODE2 0 0 VDD VDD code2_in sky130_fd_sc_hd__inv_1
 .save v(REF) v(RESETB) v(STOP) v(xdut.xcore.tap0) v(TAP1) v(TAP2) v(TAP3) v(TAP4) v(TAP5)
 + v(TAP6) v(TAP7) v(TAP8) v(LOCK) v(CODE0) v(CODE1) v(CODE2) v(xdut.xcore.vctrl)
 + v(xdut.xcore.stopclk) i(vdd)
-.tran 100p 2160n
+
+* ngspice drops trtol from 7 to 1 in any deck with an XSPICE instance, which
+* more than doubles the time points. Leave it at 1: with xtrtol between 2
+* and 7 the static phase error moved by 1 to 4 ps.
+.tran 100p 1840n
 
 .control
 run

@@ -40,7 +40,7 @@ xbus6 TAP6 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xbus7 TAP7 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xbus8 TAP8 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-.save v(xdut.tap0) v(TAP1) v(TAP2) v(TAP3) v(TAP4) v(TAP5) v(TAP6) v(TAP7) v(TAP8) v(xdut.vctrl)
+.save v(REF) v(xdut.tap0) v(TAP1) v(TAP2) v(TAP3) v(TAP4) v(TAP5) v(TAP6) v(TAP7) v(TAP8) v(xdut.vctrl)
 .tran 100p 760n
 
 .control
@@ -49,6 +49,6 @@ let tap0 = v(xdut.tap0)
 let vctrl = v(xdut.vctrl)
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt tap0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 vctrl
+wrdata waves.txt REF tap0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 vctrl
 .endc
 .end

@@ -106,26 +106,35 @@ def ref_delays(ref_edges, tap0_edges):
     return delays
 
 
-def tap8_shift(traced, step_time, before=10):
-    """Largest |D(n) - D_before| over the cycles after a supply step.
+def tap8_shift(traced, ref_edges, step_time, before=10):
+    """Largest movement of tap 8 against REF and of the line after a supply step.
 
-    D(n) = t8(n) - t0(n). D_before is the mean over the last `before` cycles
-    whose tap-8 edge comes before step_time. Every later cycle is judged,
-    including the one in flight at the step. Returns nan when a judged
-    chain is broken, and raises ValueError when either set is too short.
+    D(n) = t8(n) - r(n), where r(n) is the last REF rising edge at or before
+    t0(n), so the reference buffer and S0 count with the line. L(n) = t8(n) -
+    t0(n) is the line alone. Each reference is the mean over the last `before`
+    cycles whose tap-8 edge comes before step_time, and every later cycle is
+    judged, including the one in flight at the step. Returns the largest
+    |D(n) - D_before| and |L(n) - L_before|, each nan when a judged cycle is
+    broken or has no REF edge, and raises ValueError when either set is too
+    short.
     """
     traced = np.asarray(traced, dtype=float)
-    delay = traced[:, 8] - traced[:, 0]
+    line = traced[:, 8] - traced[:, 0]
+    tap8 = line + ref_delays(ref_edges, traced[:, 0])
     settled = np.flatnonzero(traced[:, 8] < step_time)
-    after = delay[(settled[-1] + 1 if settled.size else 0):]
     if settled.size < before:
         raise ValueError(f"only {settled.size} traced cycles before the step, {before} are needed")
-    if after.size == 0:
+    after = slice(settled[-1] + 1, None)
+    if line[after].size == 0:
         raise ValueError("no traced cycle after the step")
-    reference = delay[settled[-before:]].mean()
-    if np.isnan(reference) or np.isnan(after).any():
-        return np.nan
-    return float(np.max(np.abs(after - reference)))
+
+    def largest(delay):
+        reference = delay[settled[-before:]].mean()
+        if np.isnan(reference) or np.isnan(delay[after]).any():
+            return np.nan
+        return float(np.max(np.abs(delay[after] - reference)))
+
+    return largest(tap8), largest(line)
 
 
 # FINE CODE

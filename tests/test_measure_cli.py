@@ -10,6 +10,7 @@ import pytest
 from measure import lock, locked, startup, supply_step
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 PS = 1e-12
 NS = 1e-9
 SMALL = ["--window-start", "40", "--window-cycles", "8", "--power-start", "42", "--power-cycles", "4",
@@ -40,12 +41,12 @@ def small_line(make_line, errors=None, stops=SMALL_STOPS, lock_at=35, **options)
 # LOCK
 
 def test_lock_full_run(make_line, write_line, capsys):
-    errors = np.where(np.arange(245) < 37, 500 * PS, 25 * PS)
+    errors = np.where(np.arange(230) < 37, 500 * PS, 25 * PS)
     errors[10:26] = 10 * PS
-    probe = make_line(245, errors=errors)
-    cycles = (200, 201, 202, 203, 236, 237, 238, 239)
+    probe = make_line(230, errors=errors)
+    cycles = (200, 201, 202, 203, 220, 221, 222, 223)
     stops = [(probe.stop_for(cycle, code), code) for cycle, code in zip(cycles, (7, 6, 5, 4, 3, 2, 1, 0))]
-    line = make_line(245, errors=errors, stops=stops, lock_edges=[probe.fronts[60, 0] + 2 * NS], vctrl=0.7)
+    line = make_line(230, errors=errors, stops=stops, lock_edges=[probe.fronts[60, 0] + 2 * NS], vctrl=0.7)
     code, figures, _ = run(lock, write_line(line), capsys=capsys)
     assert code == 0
     assert figures["function_errors"] == 0
@@ -211,6 +212,29 @@ def test_supply_step(make_line, write_line, capsys, peaks, expected):
     code, figures, _ = run(supply_step, write_line(line), "--step-time", step, capsys=capsys)
     assert code == 0
     assert figures["tap8_shift_ps"] == pytest.approx(expected, abs=0.5)
+    assert figures["line_shift_ps"] == pytest.approx(expected, abs=0.5)
+
+
+@pytest.mark.parametrize("moves, expected", [((120, -180), 180), ((180, -120), 180), ((-90, 60), 90)])
+def test_supply_step_reference_path(make_line, write_line, capsys, moves, expected):
+    errors = np.full(40, 5 * PS)
+    errors[:4] = 400 * PS
+    tap0_delay = np.full(40, 1 * NS)
+    tap0_delay[24], tap0_delay[30] = (1 * NS + move * PS for move in moves)
+    line = make_line(40, errors=errors, tap0_delay=tap0_delay)
+    step = str(line.fronts[20, 0])
+    code, figures, _ = run(supply_step, write_line(line), "--step-time", step, capsys=capsys)
+    assert code == 0
+    assert figures["tap8_shift_ps"] == pytest.approx(expected, abs=0.5)
+    assert figures["line_shift_ps"] == pytest.approx(0, abs=0.5)
+
+
+@pytest.mark.parametrize("case, message", [("supply_step_no_ref.txt", "missing column"),
+                                           ("supply_step_flat_ref.txt", "REF never rises")])
+def test_supply_step_bad_case(capsys, case, message):
+    code, _, err = run(supply_step, CASES / case, "--step-time", "30e-9", "--before", "1", capsys=capsys)
+    assert code != 0
+    assert message in err
 
 
 # INPUT FAULTS

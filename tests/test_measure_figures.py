@@ -75,23 +75,66 @@ def test_tap0_phase():
     assert tap0_phase_errors(ref, late, 2 * NS, start=ref[8]) == 2
 
 
-def test_tap8_shift_both_orders():
+def step_rows(line_moves=(), tap0_moves=()):
+    """Thirty cycles settling over the first five, then 1 ns from REF to tap 0 and 8.005 ns of line."""
+    ref = np.arange(30) * 8 * NS
+    tap0 = ref + 1 * NS
+    line = np.full(30, 8 * NS + 5 * PS)
+    line[:5] += 500 * PS
+    for cycle, move in line_moves:
+        line[cycle] += move
+    for cycle, move in tap0_moves:
+        tap0[cycle] += move
     traced = np.zeros((30, 9))
-    traced[:, 0] = np.arange(30) * 8 * NS
-    delay = np.full(30, 8 * NS + 5 * PS)
-    delay[:5] = 8 * NS + 500 * PS
-    delay[22] += 120 * PS
-    delay[25] -= 180 * PS
-    traced[:, 8] = traced[:, 0] + delay
-    step = traced[19, 0] + 1 * NS
-    assert tap8_shift(traced, step) == pytest.approx(180 * PS, abs=1e-16)
-    delay[22], delay[25] = 8 * NS + 5 * PS + 180 * PS, 8 * NS + 5 * PS - 120 * PS
-    traced[:, 8] = traced[:, 0] + delay
-    assert tap8_shift(traced, step) == pytest.approx(180 * PS, abs=1e-16)
+    traced[:, 0] = tap0
+    traced[:, 8] = tap0 + line
+    return ref, traced, ref[19] + 2 * NS
+
+
+@pytest.mark.parametrize("moves", [((22, 120 * PS), (25, -180 * PS)), ((22, 180 * PS), (25, -120 * PS))])
+def test_tap8_shift_of_the_line(moves):
+    ref, traced, step = step_rows(line_moves=moves)
+    tap8, line = tap8_shift(traced, ref, step)
+    assert tap8 == pytest.approx(180 * PS, abs=1e-16)
+    assert line == pytest.approx(180 * PS, abs=1e-16)
+
+
+@pytest.mark.parametrize("moves", [((22, 120 * PS), (25, -180 * PS)), ((22, 180 * PS), (25, -120 * PS))])
+def test_tap8_shift_of_the_reference_path(moves):
+    ref, traced, step = step_rows(tap0_moves=moves)
+    tap8, line = tap8_shift(traced, ref, step)
+    assert tap8 == pytest.approx(180 * PS, abs=1e-16)
+    assert line == pytest.approx(0, abs=1e-16)
+
+
+def test_tap8_shift_adds_both_paths_with_sign():
+    ref, traced, step = step_rows(line_moves=((23, -100 * PS), (26, 70 * PS)),
+                                  tap0_moves=((23, 100 * PS), (26, 50 * PS)))
+    tap8, line = tap8_shift(traced, ref, step)
+    assert tap8 == pytest.approx(120 * PS, abs=1e-16)
+    assert line == pytest.approx(100 * PS, abs=1e-16)
+
+
+def test_tap8_shift_judges_the_cycle_in_flight():
+    ref, traced, step = step_rows(line_moves=((19, 90 * PS),))
+    assert traced[19, 0] < step < traced[19, 8]
+    assert tap8_shift(traced, ref, step) == pytest.approx((90 * PS, 90 * PS), abs=1e-16)
+
+
+def test_tap8_shift_bad_cycles():
+    ref, traced, step = step_rows()
     traced[27, 8] = np.nan
-    assert np.isnan(tap8_shift(traced, step))
+    assert np.isnan(tap8_shift(traced, ref, step)).all()
+    ref, traced, step = step_rows()
+    tap8, line = tap8_shift(traced, np.delete(ref, 24), step)
+    assert tap8 == pytest.approx(8 * NS, abs=1e-15)
+    assert line == pytest.approx(0, abs=1e-16)
+    tap8, line = tap8_shift(traced, ref[25:], step)
+    assert np.isnan(tap8) and line == pytest.approx(0, abs=1e-16)
     with pytest.raises(ValueError):
-        tap8_shift(traced, traced[5, 0])
+        tap8_shift(traced, ref, traced[5, 0])
+    with pytest.raises(ValueError):
+        tap8_shift(traced, ref, traced[-1, 8] + 1 * NS)
 
 
 # FINE CODE

@@ -1,0 +1,83 @@
+import re
+import shlex
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import lock
+
+ROOT = Path(__file__).resolve().parents[1]
+NS = 1e-9
+PERIOD = 8 * NS
+REF_DELAY = 2.05 * NS   # first REF crossing
+RESET_RELEASE = 20.05 * NS
+
+
+def deck_source(name):
+    """Time-value pairs of a PWL source in bench/lock.sp, in seconds and raw value strings."""
+    text = (ROOT / "bench" / "lock.sp").read_text()
+    match = re.search(rf"^{name} \S+ \S+ pwl\((.*?)\)", text, re.M | re.S)
+    assert match, f"no PWL source {name} in bench/lock.sp"
+    fields = match.group(1).replace("\n+", " ").split()
+    times = [float(field.rstrip("n")) * NS for field in fields[0::2]]
+    return np.array(times), fields[1::2]
+
+
+def stop_edges():
+    times, values = deck_source("vstop")
+    high = np.array([value != "0" for value in values])
+    rises = times[1:][high[1:] & ~high[:-1]] - 0.05 * NS
+    falls = times[1:][~high[1:] & high[:-1]] - 0.05 * NS
+    return rises, falls
+
+
+def post_options():
+    config = tomllib.loads((ROOT / "signoff" / "dll.toml").read_text())
+    bench = next(bench for bench in config["bench"] if bench["name"] == "lock")
+    words = shlex.split(bench["post"])
+    assert words[:3] == ["python3", "-m", "measure.lock"]
+    return lock.parse(words[3:])
+
+
+def cycle_start(cycle):
+    """REF edge of a cycle counted from reset; its tap-0 edge follows within 2 ns."""
+    first = REF_DELAY + PERIOD * np.ceil((RESET_RELEASE - REF_DELAY) / PERIOD)
+    return first + cycle * PERIOD
+
+
+def test_stops_step_through_the_bins_from_cycle_200():
+    rises, falls = stop_edges()
+    assert rises.size == 16 and falls.size == 16
+    np.testing.assert_allclose(np.diff(rises), 9 * NS, rtol=0, atol=1e-15)
+    assert rises[0] == pytest.approx(cycle_start(200) + 1.4 * NS, abs=1e-15)
+    assert rises[0] == pytest.approx(1627.45 * NS, abs=1e-15)
+    np.testing.assert_allclose(falls - rises, 2.1 * NS, rtol=0, atol=1e-15)
+    phase = ((rises - cycle_start(200)) % PERIOD) / NS
+    np.testing.assert_allclose(np.sort(phase), np.sort(np.tile(np.arange(8) + 1.4, 2) % 8), atol=1e-6)
+
+
+def test_windows_of_the_post_fit_the_deck():
+    options = post_options()
+    rises, falls = stop_edges()
+    edges = np.concatenate((rises, falls))
+    window = (cycle_start(options.window_start), cycle_start(options.window_start + options.window_cycles))
+    power = (cycle_start(options.power_start), cycle_start(options.power_start + options.power_cycles) + 2 * NS)
+    assert np.all((rises > window[0] + 2 * NS) & (rises + 2 * NS + options.code_delay < window[1]))
+    assert not np.any((edges >= power[0] - PERIOD) & (edges <= power[1] + PERIOD))
+    assert options.power_cycles == 32 and options.lock_deadline == 200
+
+    text = (ROOT / "bench" / "lock.sp").read_text()
+    end = float(re.search(r"^\.tran \S+ (\S+)n", text, re.M).group(1)) * NS
+    latest = max(options.window_start + options.window_cycles, options.power_start + options.power_cycles,
+                 options.lock_deadline)
+    assert end >= RESET_RELEASE + (latest + 2) * PERIOD
+    assert end <= 1.85e-6
+
+
+def test_defaults_match_the_post():
+    options = post_options()
+    defaults = lock.parse([])
+    for name in ("window_start", "window_cycles", "power_start", "power_cycles", "lock_deadline"):
+        assert getattr(options, name) == getattr(defaults, name), name

@@ -42,7 +42,7 @@ All figures are from the schematic (no block is drawn yet). They come from the C
 | phase_error_mismatch | at most 60 ps | 100.2 ps worst of 16 samples at tt, 122.2 at ss_hot | CI run |
 | tap_interval | 0.75 to 1.25 ns | 0.897 to 1.086 ns over 16 samples at ss_cold and ss_hot | CI run |
 | tap_lock | at most 60 cycles | 13 of 32 samples never lock within 40 ps | CI run |
-| supply_step (stretch) | at most 300 ps | 44 ps at tt, 298 ps at ss_cold | CI run |
+| supply_step (stretch) | at most 300 ps | 44 ps at tt, 347 ps at ss_cold, tap 8 against REF (the line alone gave 298 ps) | supply_step runs of 2026-12-23 |
 | jitter (stretch, estimate from .noise) | at most 5 ps | 4.9 to 6.7 ps over the corners | CI run |
 | loop gain K (budget 0.12 to 0.24) | | 0.19 at tt, 0.09 at ss_cold, 0.11 at ss_hot, 0.36 to 0.40 at ff | CI run, lock bench |
 

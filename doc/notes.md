@@ -143,7 +143,7 @@ The floor deck, where `vctrl` is held at 0 with REF running and the taps are mea
 
 # CPU time
 
-Times are wall-clock times of single-thread ngspice runs in the sign-off run of commit 6285ada on a clean clone (2026-12-23), with eight runs at once on eight cores, read from the run folders. In the CI run of commit cd88acb, which shared the machine with the recorded runs, the same runs took 22% longer.
+The first times below are wall-clock times of single-thread ngspice runs in the sign-off run of commit 6285ada on a clean clone (2026-12-23), with eight runs at once on eight cores, read from the run folders.
 
 | Run | Simulated | Time | Per simulated microsecond |
 |---|---|---|---|
@@ -151,6 +151,93 @@ Times are wall-clock times of single-thread ngspice runs in the sign-off run of 
 | locked bench, tt, one sample (dll_core) | 0.81 us | 114 s | 2.3 CPU-minutes |
 | startup bench, tt | 2.88 us | 882 s | 5.1 CPU-minutes |
 
-The plan's budget is about 3 CPU-minutes per simulated microsecond. The locked runs meet it. The runs with the controller take twice as long, which we have not traced yet.
+The architecture (Budgets) allows about 3 CPU-minutes per simulated microsecond. On an idle machine the spec group of `signoff run` took 1704 s and the planted fault, which reruns the lock bench at tt alone, took 749 s. The whole CI run took 42 minutes, against an aim of 35.
 
-The spec group of `signoff run` took 2117 s in the first run and 2258 s in the CI run, against CI's aim of 30 minutes. The whole CI run of commit cd88acb (tools, tables, tests, `signoff run` with its planted fault) took 54 minutes of wall time and 297 CPU-minutes on eight cores.
+The runs below were made on 2026-12-23 through `signoff sim`, one bench at one corner, on the cells of commit 90a09ff. Other work shared the machine, so the accepted time points are the firmer measure of cost and the seconds are given as read from ngspice's `rusage`.
+
+## The controller's benches run at trtol 1
+
+ngspice lowers trtol from its default of 7 to 1 in every deck that holds an XSPICE instance, and says so in the run log ("Reducing trtol to 1 for xspice 'A' devices"). Only `set xtrtol=N` in the control section overrides it, and a `.options trtol` line is overruled. The lock and startup benches carry the controller's bridges and d_cosim, so they run at trtol 1, while the locked and supply_step benches run at 7. That accounts for the whole difference in cost. We cut the lock bench to its first 400 ns at tt (reset, arming and most of the acquisition) and varied what stands in for the controller.
+
+| First 400 ns of the lock bench at tt | trtol | Accepted | Rejected | Time |
+|---|---|---|---|---|
+| as it is, controller under d_cosim | 1 | 13,665 | 5,629 | 122 s |
+| controller replaced by PWL sources into the same kit buffers, no XSPICE | 7 | 5,838 | 833 | 50 s |
+| the same, plus one adc_bridge on VDD | 1 | 13,655 | 5,633 | 141 s |
+| the same, plus one analog gain code model, no event node | 1 | 13,645 | 5,680 | 231 s |
+| no XSPICE, `.options trtol=1` | 1 | 13,664 | 5,641 | 152 s |
+| as it is, `.options trtol=7` | 1 | 13,665 | 5,629 | 187 s |
+| no XSPICE, `.options maxord=1` | 7 | 27,903 | 19,591 | 391 s |
+
+A code model with no event at all costs the same as the controller, and a plain deck at trtol 1 gives the same count within 0.1%. The bridges' breakpoints, delays and rise times, the dac_bridge's ramp into the kit buffers, the d_cosim step and the 100 ps `.tran` step therefore play no part. The time points are smaller everywhere, not only near events (median step 24 ps against 84 ps), and rejections rise from 12% to 29% of the steps.
+
+## Why the lock and startup benches keep trtol 1
+
+The static phase error is sensitive to trtol and is not monotonic in it. We ran the locked bench at tt without mismatch at several values, the lock bench at tt and ss_cold with `set xtrtol`, and took trtol 0.3 as the reference.
+
+| Locked bench, tt, no mismatch | Phase error | Tap intervals | lock_cycles | Accepted |
+|---|---|---|---|---|
+| trtol 0.3 | -28.43 ps | 0.9500 to 1.0188 ns | 18 | 40,655 |
+| trtol 1 | -28.21 ps | 0.9497 to 1.0184 ns | 17 | 24,109 |
+| trtol 2 | -28.11 ps | 0.9500 to 1.0192 ns | 17 | 17,987 |
+| trtol 3 | -32.86 ps | 0.9497 to 1.0186 ns | 18 | 15,327 |
+| trtol 7 (as the bench runs) | -26.19 ps | 0.9510 to 1.0194 ns | 18 | 11,427 |
+| trtol 7, max step 200 ps | -30.22 ps | 0.9518 to 1.0212 ns | 17 | 8,376 |
+| trtol 7, gear | -27.21 ps | 0.9490 to 1.0192 ns | 17 | 15,607 |
+| trtol 7, reltol 2e-3 | -41.25 ps | 0.9486 to 1.0170 ns | none | 10,269 |
+| trtol 1, chgtol 1e-13 | -37.76 ps | 0.9492 to 1.0175 ns | 18 | 11,545 |
+
+| Lock bench, 1840 ns | Phase error | lock_cycles | K | vctrl | Power | Accepted |
+|---|---|---|---|---|---|---|
+| tt, trtol 1 | -28.18 ps | 44 | 0.193 | 0.8000 V | 0.8583 mW | 56,917 |
+| tt, xtrtol 2 | -28.14 ps | 45 | 0.199 | 0.8002 V | 0.8598 mW | 42,213 |
+| tt, xtrtol 3 | -32.23 ps | 44 | 0.192 | 0.8005 V | 0.8610 mW | 35,780 |
+| ss_cold, trtol 1 | -40.56 ps | none | 0.089 | 1.0327 V | | 55,431 |
+| ss_cold, xtrtol 2 | -39.53 ps | none | 0.096 | 1.0328 V | | 40,202 |
+
+At 2160 ns and tt, xtrtol 7 gave -26.58 ps against -28.12 ps, lock at cycle 43 against 44, K 0.205 against 0.193 and 0.8635 mW against 0.8583 mW, with 30,904 accepted points against 66,352. At trtol 7 the stop edges also made the per-cycle phase error swing by about 4 ps, while at trtol 1 the stop cycles differ from the quiet ones by 0.04 ps.
+
+- trtol 1 is within 0.3 ps of the reference at tt. Values of 3 and 7 are 2 to 4.6 ps off, and 2 moved the phase error by 1.0 ps and K by 9% at ss_cold. The lock and startup benches therefore stay at trtol 1, and no setting of the tolerances was found that saves time and leaves the figures where they are.
+- The locked and supply_step benches run at trtol 7, so their phase error at tt is about 2.2 ps from the reference and a tap interval up to 1.7 ps. Running them at trtol 1 would double their cost (24,109 against 11,427 points) and move those figures by that much, so it is left open.
+
+## Lock bench
+
+The judged window, the power window and the stops lie 40 cycles earlier than before, and the run ends at 1840 ns instead of 2160 ns. LOCK is still judged at cycle 200. Power is averaged over cycles 164 to 196, before any stop edge. The sixteen stops start 1.4 ns after REF edge 203 (cycle 200), at the same phase of REF as before, so each stays mid-bin. The judged window (cycles 160 to 224) holds 40 quiet cycles and the 24 cycles with stops, as the old window (200 to 264) did.
+
+| Lock bench at tt | Before (2160 ns) | After (1840 ns) |
+|---|---|---|
+| function_errors (codes, LOCK, tap 0) | 0 (0, 0, 0) | 0 (0, 0, 0) |
+| phase_error_ps | 28.115 | 28.182 |
+| lock_cycles | 44 | 44 |
+| loop_gain | 0.193 | 0.193 |
+| vctrl_v | 0.79999 | 0.80000 |
+| power_mw | 0.85829 | 0.85829 |
+| ref_to_tap0_ns | 0.93924 | 0.93920 |
+| accepted points | 66,352 | 56,917 |
+| time | 876 s | 584 s |
+
+At ss_cold the shorter bench gave a phase error of -40.56 ps (CI run of commit cd88acb: -40.5 ps), no lock cycle and every code right. Its 89 LOCK errors are fewer than the 126 of the CI run only because LOCK is high outside the 40 ps window in 40 fewer cycles. The planted fault still fails function_tt on the shorter bench (7 function errors, 6 of them codes).
+
+## Supply step
+
+The supply_step figure is now tap 8 against the REF edge that launched it, so the reference buffer and S0 count with the line. The line alone (tap 8 less tap 0) is still printed as `line_shift_ps`.
+
+| Corner | tap8_shift_ps | line_shift_ps (the old figure) |
+|---|---|---|
+| tt | 44.2 | 44.2 |
+| ss_cold | 346.6 | 298.3 |
+
+At tt the largest movement comes in the cycle in flight at the step, whose tap-0 edge left before the supply fell, so both figures agree. At ss_cold the reference path adds 42 to 48 ps from the next cycle on, and the stretch row (at most 300 ps) is now missed there.
+
+## Locked and startup benches
+
+The locked bench was not shortened. At ss_cold (16 samples, 810 ns), cutting the waveform at 780 ns moved the phase error of sample 8 by 1.8 ps and of sample 2 by 0.7 ps, and at 750 ns by 4.0 and 2.1 ps, because those samples are still settling from the typical locked voltage at cycle 100. The latest lock cycle there was 49, well inside the run. tap_lock alone would allow about 570 ns, but phase_error_mismatch and tap_interval need the full run at ss_cold.
+
+The startup bench was not shortened either. The 1 us ramp, RESETB 100 ns after it and 220 cycles after RESETB (a first locked cycle at 200 and its 19 successors) are what the row judges.
+
+## Estimate for CI
+
+On eight cores the spec group's CPU time is about 5 lock runs of 710 s (826 s before), 5 startup runs of 882 s, 80 locked runs of 114 s, 5 supply_step runs of about 105 s and 5 jitter runs of about 40 s, at the rates of the first table. That is 17,800 CPU-seconds against 18,390 before. Scaled by the idle run (1704 s for the old sum), the spec group takes about 1650 s. The planted fault's single run drops from 749 s to about 640 s, because the faulty loop runs at minimum delay all through and its cost follows the run length (69,711 accepted points in 1840 ns). Tools, `make rtl tables` and `make test` (4 s) took about 1 minute of the old 42. CI then takes about 39 minutes on an idle machine, still above the aim of 35.
+
+- Locked runs are half the spec group's CPU time and the fault is 11 minutes on one core while seven wait. A fault aimed at a shorter bench, or run beside the spec group, would save most of those minutes.
+- Restoring trtol 7 in the controller's benches would save about 12 more minutes (7 in the spec group, 5 in the fault) but moves the static phase error by 1.5 to 2 ps.
