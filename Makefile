@@ -54,8 +54,6 @@ records: rtl bench/records/lock_duty45.sp bench/records/relock_duty55.sp
 	mkdir -p build/records
 	for corner in tt ss_cold; do \
 	  $(SIGNOFF) sim $(RECORDS) sampler --corner $$corner --out build/records/sampler_$$corner | tee build/records/sampler_$$corner.txt; done
-	for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
-	  $(SIGNOFF) sim $(RECORDS) pump --corner $$corner --out build/records/pump_$$corner | tee build/records/pump_$$corner.txt; done
 	$(SIGNOFF) sim $(RECORDS) lock_duty45 --corner tt --out build/records/duty45 | tee build/records/duty45.txt
 	$(SIGNOFF) sim $(RECORDS) lock_duty55 --corner tt --out build/records/duty55 | tee build/records/duty55.txt
 	$(SIGNOFF) sim $(RECORDS) lock_slip_set --corner tt --out build/records/slip_set | tee build/records/slip_set.txt

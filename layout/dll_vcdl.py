@@ -9,8 +9,8 @@ SWITCH_P_W, SWITCH_P_L, SWITCH_P_NF = 4.0, 0.15, 2
 SWITCH_N_W, SWITCH_N_L, SWITCH_N_NF = 2.0, 0.15, 1
 STARVER_N_W, STARVER_N_L, STARVER_N_NF = 3.0, 1.0, 6
 V2I_W, V2I_L, V2I_NF = 10.0, 1.0, 2
-TAP_DUMMY_P_W, TAP_DUMMY_P_L = 4.0, 0.5
-TAP_DUMMY_N_W, TAP_DUMMY_N_L = 2.0, 0.5
+TAP_DUMMY_P_W, TAP_DUMMY_P_L = 6.7, 0.15  # two fingers each, as the detector's input buffer
+TAP_DUMMY_N_W, TAP_DUMMY_N_L = 3.0, 0.35
 FLOOR_P_W, FLOOR_P_L = 2.0, 1.0
 FLOOR_N_W, FLOOR_N_L = 4.0, 1.0
 
@@ -263,7 +263,7 @@ def stage_widths():
     sp = strip_width(STARVER_P_NF + 2, STARVER_P_L)
     mp = strip_width(SWITCH_P_NF, SWITCH_P_L)
     mn = strip_width(SWITCH_N_NF, SWITCH_N_L)
-    dummy = strip_width(1, max(TAP_DUMMY_P_L, TAP_DUMMY_N_L))
+    dummy = strip_width(2, max(TAP_DUMMY_P_L, TAP_DUMMY_N_L))
     switch_x = max(sn, sp) + GAP
     spine_x = switch_x + max(mp, mn) + 0.3
     dummy_x = spine_x + 0.5
@@ -312,17 +312,26 @@ def stage(d, x0, out, tap_dummy):
 
     tap_end = spine
     if tap_dummy:
+        # two fingers a row around one shared drain; the shorter gates sit
+        # inside the longer ones' width, so the drains line up in one column
         l = max(TAP_DUMMY_P_L, TAP_DUMMY_N_L)
-        dp = d.strip(x0 + dummy_x, P_BOTTOM, TAP_DUMMY_P_W, TAP_DUMMY_P_L, ["VDD", "dout"])
-        dn = d.strip(x0 + dummy_x, N_TOP - TAP_DUMMY_N_W, TAP_DUMMY_N_W, TAP_DUMMY_N_L, ["VSS", "dout"])
-        x = dp.gates[0]
-        d.rect(POLY, x - l / 2, dn.y0 - ENDCAP, x + l / 2, dp.y1 + ENDCAP)
-        # a short gate moves its contact off the drain column that crosses the channel
-        pad = x - max(0.0, 0.36 - (SD + l) / 2)
+        nets = ["VDD", "dout", "VDD"]
+        dp = d.strip(x0 + dummy_x + l - TAP_DUMMY_P_L, P_BOTTOM, TAP_DUMMY_P_W, TAP_DUMMY_P_L, nets)
+        nets = ["VSS", "dout", "VSS"]
+        dn = d.strip(x0 + dummy_x + l - TAP_DUMMY_N_L, N_TOP - TAP_DUMMY_N_W, TAP_DUMMY_N_W, TAP_DUMMY_N_L, nets)
+        bar = (TAP_Y - 0.175, TAP_Y + 0.175)
+        for strip, y0, y1 in ((dn, dn.y0 - ENDCAP, bar[1]), (dp, bar[0], dp.y1 + ENDCAP)):
+            for i in range(2):
+                d.finger(strip, i, y0, y1)
+        d.rect(POLY, dn.gates[0] - TAP_DUMMY_N_L / 2, bar[0], dn.gates[1] + TAP_DUMMY_N_L / 2, bar[1])
+        # the pad sits left of the drain column that crosses the channel
+        pad = dn.gates[0] - max(0.0, 0.36 - (SD + l) / 2)
         d.gate_pad(pad, TAP_Y)
         d.li_column(dp.regions[1], dn.li_bottom, dp.li_top)
-        d.li_column(dp.regions[0], dp.li_top - 0.1, NTAP_Y[0] + 0.05)
-        d.li_column(dn.regions[0], PTAP_Y[1] - 0.05, dn.li_bottom + 0.1)
+        for x in (dp.regions[0], dp.regions[2]):
+            d.li_column(x, dp.li_top - 0.1, NTAP_Y[0] + 0.05)
+        for x in (dn.regions[0], dn.regions[2]):
+            d.li_column(x, PTAP_Y[1] - 0.05, dn.li_bottom + 0.1)
         tap_end = pad
     d.strap(spine, tap_end, TAP_Y)
     if out.startswith("tap"):
