@@ -5,7 +5,7 @@ CONFIG := signoff/dll.toml
 RTL := rtl/dll_lock_ctrl.sv rtl/dll_lock_ctrl_cosim.sv
 VVP := build/rtl/dll_lock_ctrl.vvp
 
-.PHONY: all deps rtl tables test lock layout signoff pending records clean
+.PHONY: all deps rtl tables test lock layout signoff pending records crossings clean
 
 all: rtl
 
@@ -63,6 +63,15 @@ records: rtl bench/records/lock_duty45.sp bench/records/relock_duty55.sp
 	  $(SIGNOFF) sim $(RECORDS) relock_duty55 --corner $$corner --out build/records/relock55_$$corner | tee build/records/relock55_$$corner.txt; done
 	for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
 	  $(SIGNOFF) sim $(RECORDS) floor --corner $$corner --out build/records/floor_$$corner | tee build/records/floor_$$corner.txt; done
+
+# CROSSINGS OF THE SPECIFICATION'S RANGES, OUTSIDE CI
+CROSSINGS := bench/records/crossings.toml
+CROSSING_CORNERS := ss_cold_1v98 ff_hot_1v62 ss_cold_rc_low ff_hot_rc_high
+
+crossings: layout
+	mkdir -p build/crossings
+	for corner in $(CROSSING_CORNERS); do \
+	  $(SIGNOFF) sim $(CROSSINGS) line sampler floor pump --corner $$corner --samples 0 --out build/crossings/$$corner | tee build/crossings/$$corner.txt; done
 
 clean:
 	rm -rf build

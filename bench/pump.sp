@@ -122,11 +122,15 @@ varmed vc_arm vc 0
 set num_threads=1
 
 * TRIM VCTRL
-* A short run at the starting vctrl and a step at 12 ns/V of line delay put
-* tap 8's eleventh edge within a few ps of tap 0's twelfth.
+* A short run at the starting vctrl, a step at 12 ns/V of line delay, then
+* secant steps until tap 8's eleventh edge is within 3 ps of tap 0's
+* twelfth, for at most four runs.
 let dv_s = 0
+let dv_last = 0
+let skew_last = 0
 let pass = 1
-while pass <= 2
+let done = 0
+while done eq 0
   alterparam dv = $&dv_s
   reset
   if pass eq 1
@@ -138,7 +142,24 @@ while pass <= 2
   meas tran t0 when v(tap0)=$&vh rise=12
   meas tran t8 when v(tap8)=$&vh rise=11
   let skew = t8 - t0
-  let dv_s = dv_s + skew/12e-9
+  if pass gt 1
+    if abs(skew) lt 3e-12
+      let done = 1
+    end
+  end
+  if pass ge 4
+    let done = 1
+  end
+  if pass eq 1
+    let dv_next = dv_s + skew/12e-9
+  else
+    let dv_next = dv_s - skew*(dv_s - dv_last)/(skew - skew_last)
+  end
+  let dv_last = dv_s
+  let skew_last = skew
+  if done eq 0
+    let dv_s = dv_next
+  end
   let pass = pass + 1
 end
 let tap_skew_ps = skew*1e12
@@ -175,7 +196,7 @@ let k = 1
 while k <= 8
   let t_up = -1
   meas tran t_up when v(up_b_arm)=$&vh fall=$&k
-  if t_up < 0
+  if t_up lt 0
     let pairing_errors = pairing_errors + 1
   else
     let t_before = t_up - 5n
@@ -184,13 +205,13 @@ while k <= 8
     meas tran dn_before find v(dn_arm) at=$&t_before
     meas tran dn_during find v(dn_arm) at=$&t_during
     meas tran up_after find v(up_b_arm) at=$&t_after
-    if dn_before > vh
+    if dn_before gt vh
       let pairing_errors = pairing_errors + 1
     else
-      if dn_during < vh
+      if dn_during lt vh
         let pairing_errors = pairing_errors + 1
       else
-        if up_after < vh
+        if up_after lt vh
           let pairing_errors = pairing_errors + 1
         end
       end

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The plan was reviewed before the first circuit was drawn, and a second reading of the plan added five cases. Each row gives the failing case, its severity, the fix or the reason for none, and the bench or run that covers it now. "Later" names the part that will cover it once it is built.
+The plan was reviewed before the first circuit was drawn, and a second reading of the plan added five cases. A review of the first circuit added findings 11 to 17. Each row gives the failing case, its severity, the fix or the reason for none, and the bench or run that covers it now. "Later" names the part that will cover it once it is built.
 
 Findings of the first review
 ----------------------------
@@ -78,27 +78,27 @@ Cases of the second reading
      - Severity
      - Fix
      - Covered by
-   * - 11
+   * - 1
      - A reference gap starves S0 with DN held set, so the controller's own clock stops and the loop hangs with LOCK high.
      - high
-     - Rule: the floor current must let S0 pass 125 MHz at 45% and 55% duty with vctrl = 0 at every corner. Not met yet: the floor spreads 1.5 over the corners (current over VDD) against a window of about 1.2, and a threshold-referenced floor did not fit under vbp at ss_cold.
-     - Still open. With vctrl held at 0 and 55% duty the floor deck (``make records``) found buffered tap 0 stuck high at ss_cold, as the case says. The whole-loop relock deck at ss_cold and ss_hot with 50% and 55% duty recovered all the same: the first edges after the gap passed S0 and set the slip flip-flop. Relock with mismatch has not run.
-   * - 12
+     - Rule: the floor current must let S0 pass 125 MHz at 45% and 55% duty with vctrl = 0 at every corner. The floor alone could not meet it (it spreads 1.5 over the corners against a window of about 1.2). The detector's input buffer now has a short-L PMOS, which puts its trip near mid-rail, so buffered tap 0 toggles even where S0 on the floor swings only part of the rail (finding 13 below).
+     - Floor deck (``make records``) at every corner with 45% and 55% duty: buffered tap 0 toggles rail to rail in all ten runs. Relock deck at ss_cold over 4 mismatch samples and at every corner without mismatch (``make records``).
+   * - 2
      - ``slip`` held until arming, so the controller sees it again after each restart and never locks.
      - high
      - The slip flip-flops are cleared at once while ``arm_req`` is low, and the controller ignores ``slip`` while ``arm_req`` is low.
      - The lock bench started with both slip flip-flops set (``make records``), which locked at cycle 45 with no function error at tt. A controller test starting with ``slip`` set comes with the controller's own bench (later).
-   * - 13
+   * - 3
      - The fine code wraps about 1 ns after the counter increments, giving 8 LSB errors at the join.
      - high
      - Joining rule: the column samples the count and a copy delayed by half a period at STOP, and CODE2 selects between them. The lock bench prints ``ref_to_tap0_ns``.
      - Later: the joined-value check in the linearity bench.
-   * - 14
+   * - 4
      - Latch sampling offsets differ for rising (even) and falling (odd) taps, which the DNL budget omits.
      - medium
      - Rule for the linearity bench: dll_latch is simulated with real tap edges, rising and falling, per corner and sample, and its offsets enter the model.
      - Later: the linearity bench.
-   * - 15
+   * - 5
      - The controller's clock load on buffered tap 0 is missing from every phase-error bench.
      - medium
      - ``clk_ctrl`` has its own buffer in dll_pfd with an identical dummy on buffered tap 8. Every transistor bench loads ``clk_ctrl`` with a sky130_fd_sc_hd__clkbuf_4 input and 20 fF of route.

@@ -24,7 +24,7 @@ Its main figure is the tap spacing under mismatch at 1.62 V and the slow corner.
  STOP --> dll_stopbuf --> eight dll_latch on TAP1..TAP8 --> dll_decoder --> CODE0..CODE2
 ```
 
-The reference buffer's three inversions and the inverting S0 keep tap 0 in phase with REF. The odd taps are inverted, so the decoder uses QB of the odd latches. The bias mirror is a source-degenerated NMOS on res_high_po, and the pump's sources are copies of the line's own bias at a fixed fraction alpha, so the loop gain per cycle is set by R and C rather than by the MOS corner. A floor current biases the mirror and the pump at vctrl = 0. With vctrl held at 0 it is not yet enough for S0 to pass 125 MHz at ss_cold with 55% duty (see `signoff/pending`), though the loop recovered from a 1 us reference gap there in the recorded relock runs.
+The reference buffer's three inversions and the inverting S0 keep tap 0 in phase with REF. The odd taps are inverted, so the decoder uses QB of the odd latches. The bias mirror is a source-degenerated NMOS on res_high_po, and the pump's sources are copies of the line's own bias at a fixed fraction alpha, so the loop gain per cycle is set by R and C rather than by the MOS corner. A floor current biases the mirror and the pump at vctrl = 0. On the floor alone tap 0 swings only part of the rail at ss, and the detector's input buffer, whose short-L PMOS puts its trip near mid-rail, still gives the controller a full clock at 45% and 55% duty at every corner.
 
 ## Results
 
@@ -52,7 +52,7 @@ Rows not met stand in `signoff/pending` with their reasons. The linearity, model
 
 The project needs `signoff`, the sign-off command installed on this machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 
-It also uses ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, Python 3 with numpy, scipy, pytest and matplotlib, and the SKY130 PDK under `$PDK_ROOT`.
+It also uses ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, Magic and netgen (run by `signoff` for DRC, extraction and LVS), KLayout for the layout picture, Python 3 with numpy, scipy, pytest, matplotlib and gdstk, and the SKY130 PDK under `$PDK_ROOT`.
 
 ## Use
 
@@ -64,7 +64,7 @@ The tests (the command that `.ci/run` calls):
 
     make test
 
-`make signoff` runs the whole sign-off, `make tables` rebuilds the gm/ID and stage delay tables in `sizing/tables/` from ngspice sweeps, and `make pending` prints what is not met yet.
+`make layout` draws dll_vcdl into `build/layout/`, `make signoff` runs the whole sign-off, `make records` and `make crossings` run the recorded benches outside CI (their results are in `doc/notes.md`), `make tables` rebuilds the gm/ID and stage delay tables in `sizing/tables/` from ngspice sweeps, and `make pending` prints what is not met yet.
 
 ## Layout of the project
 
@@ -76,6 +76,7 @@ The tests (the command that `.ci/run` calls):
 | bench/ | ngspice testbenches |
 | measure/ | post scripts that trace the taps and print the figures |
 | sizing/ | table generators and their tables |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | the gdstk script that draws dll_vcdl, and the script of its picture |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |
 | doc/ | design review table and design notes |

@@ -1,6 +1,6 @@
 # Design notes
 
-Each note is a failure met while bringing the first circuit up at typical, with its cause and the fix that is in the cells now.
+Each note is a failure met while bringing the circuit up, first at typical and then over the corners and on the drawn line, with its cause and the fix that is in the cells now.
 
 ## Detector flip-flop lost its master state at the clock edge
 
@@ -61,6 +61,48 @@ Each note is a failure met while bringing the first circuit up at typical, with 
 - Tried in operating-point runs of a scratch copy of dll_vcdl through `signoff sim` (2026-12-23, not kept): the floor current today is 12.6 uA into the vbp diode at tt, 9.9 and 9.3 uA at ss_cold and ss_hot, and 16.8 and 15.1 uA at ff_cold and ff_hot, so it is weakest where S0 needs it most. A floor of VGS/R (an nfet whose VGS sits across 110 squares of res_high_po, held there by a follower whose drain is vbp) should rise at ss and fall at ff.
 - Failure: it gave 16.7 uA at tt and 20.9 uA at ff_cold but only 12.0 uA at ss_cold, where the follower's gate sat at 1.615 V of 1.62 V and its source at 0.48 V. vbp is only 0.50 V there, one pfet VSG of 1.12 V below VDD, so the follower has no room under it.
 - Status: not taken. By the stage's delay of about C VDD / 2I, S0 passes 55% duty only if the floor gives less than about 1.5 ns a stage at the slowest corner, and the loop reaches one period only if it gives more than about 1.25 ns a stage at ff, a corner spread of 1.2 against the present floor's 1.5 (taken as current over VDD, 5.7 uA/V at ss_hot to 8.5 uA/V at ff_cold). A floor that fits needs its own headroom (a folded copy into an NMOS mirror) or a different guard, such as a watchdog on tap 0 clocked from REF.
+
+## Pump and detector set the static error at the corners
+
+- Seen in the CI run of commit 406517f: tap 8 locked 40.5, 46.5 and 51.5 ps early at ss_cold, ff_cold and ff_hot, and the worst of 16 samples was 100 to 148 ps.
+- Cause: the reset overlap was 193 ps at tt and 275 to 285 ps at ss, partly because the 0.7 um UP switch needed 60 to 100 ps to turn on. The UP source at L = 0.3 um lost drain voltage as vctrl rose, so UP fell about 17% below DN at ss_cold while the DN trim centred tt only. The pump pairs of 0.3 to 0.6 um^2 gave a random pump error near 18%.
+- First try: the old AOI detector with the new pump (below) locked 46 ps early at tt and 136 ps early at ss_cold (locked bench, extracted line). A gate-level search over the detector's driver sizes then ran the pump bench of that time at tt, ss_cold and ff_hot for each candidate.
+- Fix: the detector's reset is a static C-element of UP and DN, and both pulses end through one gate (both_b = nand(up_d, dn_d)) that reaches UP through an always-on transmission gate and DN through an inverter, so both see it at the same time. The pump mirrors one copy of vbn for both sources, the DN diode is fed by a replica of the UP source with its switch, each diode sits under an always-on copy of its switch and has a MIM capacitor, and clamps empty each source node as its switch opens. The UP switch is 6 um wide. At nominal the locked bench gives +3.6 ps at tt, +12.8 at ss_cold, -4.8 at ss_hot, +7.5 at ff_cold and +23.2 at ff_hot (runs of 2026-12-24 on commit f3614bb).
+
+## The detector's input buffers set the static error's spread
+
+- Seen in the locked bench over 16 samples at tt with the new detector and pump and the first inverter of each input buffer at about 1 um^2 a device: signed sigma 20.7 ps, worst sample 44 ps. At ss_cold the worst was 49.5 ps and 8 of 32 samples did not lock within 40 ps.
+- Cause: the tap edges are slow, so a threshold offset in the first inverter of the input buffer becomes a large time offset. Doubling the pump's device areas left the sigma at 18.9 ps, while doubling the input buffers' areas brought it to 9.8 ps (worst 20.4 ps, every sample locked).
+- Fix: the first inverter has two fingers of 6.7/0.15 (pfet) and 3/0.35 (nfet), the second is twice its old size, and the tap dummies on taps 1 to 7 are the same two-finger inverter, drawn. The heavier taps raised the locked vctrl from 0.80 to 0.89 V at tt and from 1.05 to 1.19 V at ss_cold, which leaves 0.43 V of headroom there.
+
+## Floor left the controller without a clock
+
+- Seen in the floor deck with vctrl at 0 and 55% duty: buffered tap 0 stuck high at ss_cold and swung only 0.54 to 1.64 V at ss_hot while tap 0 itself swung 0.28 to 1.57 V.
+- Cause: on the floor, tap 0 needs about 4 ns for a full swing and gets 3.6 ns at 55% duty, so it never comes down to the input buffer's trip, which sat at 0.62 V at ss_cold with its PMOS at L = 0.5 um. 2 pF on vbp and vbn changed nothing, so bias kicks were not the cause.
+- Tried: a floor current a third larger (180 squares of source resistor) passed S0 at every corner with the old buffer, but the line at vctrl = 0.45 V fell to 8.91 ns at ff_cold, below one period plus the 12% the budget keeps. Not taken.
+- Fix: the input buffer's PMOS at L = 0.15 um puts its trip near mid-rail. Buffered tap 0 now toggles rail to rail at every corner with 45% and 55% duty (floor deck, below).
+
+## One wide starver against a narrow diode
+
+- Seen in line runs at fixed vctrl after the 1:6 bias mirror went in as one 18/1 starver against a 3/1 diode: vbn sat 8 mV high at tt and the even intervals grew 40 to 58 ps.
+- Cause: the kit bins its models by W, so a wide device and a narrow one of the same L are not a 6:1 copy.
+- Fix: each starver is six fingers of the diode's own width, as drawn.
+
+## Low-threshold switches did not balance the ss ends
+
+- Tried in line runs at fixed vctrl: pfet_01v8_lvt switches (two of 4/0.35) and an nfet_01v8_lvt 2/0.15 moved the even-odd difference to -82 ps at ss_cold, -282 ps at ss_hot and -198 ps at tt. The spread between cold and hot stayed at 200 ps.
+- Status: not taken.
+
+## Pump benches that did not predict the loop
+
+- Seen twice. The first pump bench drove tap 0 and tap 8 from copies of one stage on the reference buffer's sharp edge, and its net charge was about twice the loop's static error. The second took tap 8 from a second line moved in time and integrated the current through a 0 V probe at the pump's output. Its net charge at tt read 44.7 ps with a 20 ps step limit and 14.4 ps with the default step.
+- Cause: the tap 8 edge comes from tap 7 with its own slope, which a stage on the reference buffer does not give, and the switch edges put large currents of both signs through the probe, so its integral followed the time steps. The line's bias also settles from its still start over about two periods, so the first edges are not yet periodic.
+- Fix: the bench now takes tap 0 and tap 8 from one line with the tap loads of dll_core, trims vctrl until the line spans one period, waits eleven periods, and reads the charge as the voltage change of an ideal 0.2 pF meter over four cycles. That read 14.3 ps with the 20 ps step limit and 17.8 ps with the default step.
+
+## Latch input inverter drew a tenth of the power
+
+- Seen in the power deck at tt: the nine latches drew 98 uW with their 4/0.15 over 1/0.15 input inverters.
+- Fix: 2/0.15 over 0.5/0.15, the same ratio. The latches draw 73.5 uW and the line 478 uW instead of 491 uW (power deck, before the detector and pump changes).
 
 # Recorded runs
 
