@@ -13,10 +13,8 @@ cwire  tap VSS 8f
 
 * detector input buffer, same devices as the line's tap dummy
 .subckt jit_detbuf in VDD VSS
-xpa out in VDD VDD sky130_fd_pr__pfet_01v8 w=6.7 l=0.15 ad=0.97 as=1.94 pd=6.99 ps=13.98
-xpb out in VDD VDD sky130_fd_pr__pfet_01v8 w=6.7 l=0.15 ad=0.97 as=1.94 pd=6.99 ps=13.98
-xna out in VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.35 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xnb out in VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.35 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xp out in VDD VDD sky130_fd_pr__pfet_01v8 w=6.7 l=0.15 ad=1.94 as=1.94 pd=13.98 ps=13.98
+xn out in VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends jit_detbuf
 
 * REFERENCE, 125 MHz, 50 Ohm, 100 ps edges

@@ -7,10 +7,10 @@ vhalf half 0 {vdd/2}
 * HELD VCTRL
 * The control block trims dv until tap 8 of line A lands one period after
 * tap 0, which is the locked state. The start is vctrl at the end of the
-* locked bench at each corner: 0.89 V at tt, 1.19 and 1.04 V at ss_cold and
-* ss_hot, 0.79 V at both ff corners.
+* locked bench at each corner: 0.80 V at tt, 1.05 and 0.93 V at ss_cold and
+* ss_hot, 0.71 V at both ff corners.
 .param dv = 0
-bvc vc 0 v = ({vdd} < 1.7 ? (temper < 30 ? 1.19 : 1.04) : ({vdd} < 1.9 ? 0.89 : 0.79)) + dv
+bvc vc 0 v = ({vdd} < 1.7 ? (temper < 30 ? 1.05 : 0.93) : ({vdd} < 1.9 ? 0.80 : 0.71)) + dv
 
 * LINE WITH ITS TAP LOADS
 * The reference buffer and the line as in dll_core, every tap loaded with a

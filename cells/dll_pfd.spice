@@ -44,20 +44,16 @@ xnb n  b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2
 .ends dll_pfd_nand2
 
 * INPUT BUFFER
-* The tap edges are slow, so threshold mismatch in the first inverter moves
-* the buffered edge most. At half this area the two buffers set most of the
-* static error's spread (locked bench, 16 samples at tt: signed sigma 20.7
-* ps, against 9.8 ps at this size). The short pfet puts the first trip near
-* mid-rail at every corner. Two fingers each, as drawn for the tap dummies in
-* dll_vcdl, which carry an exact copy of the first inverter on taps 1 to 7.
+* The short pfet puts the first trip near mid-rail at every corner, so the
+* controller's clock toggles even where tap 0 on the floor swings only part
+* of the rail. Taps 1 to 7 carry an exact copy of the first inverter in
+* dll_vcdl. Twice this area halved the static error's spread but raised the
+* locked vctrl by 90 mV and the power at tt past 1.1 mW (design notes).
 .subckt dll_pfd_inbuf a y VDD VSS
-xp1a n1 a  VDD VDD sky130_fd_pr__pfet_01v8 w=6.7 l=0.15 ad=0.97 as=1.94 pd=6.99 ps=13.98
-xp1b n1 a  VDD VDD sky130_fd_pr__pfet_01v8 w=6.7 l=0.15 ad=0.97 as=1.94 pd=6.99 ps=13.98
-xn1a n1 a  VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.35 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xn1b n1 a  VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.35 ad=0.435 as=0.87 pd=3.29 ps=6.58
-* the second inverter drives a sharp edge into the flip-flops and the sampler
-xp2 y  n1 VDD VDD sky130_fd_pr__pfet_01v8 w=13.4 l=0.15 ad=3.89 as=3.89 pd=27.38 ps=27.38
-xn2 y  n1 VSS VSS sky130_fd_pr__nfet_01v8 w=6.8 l=0.3 ad=1.97 as=1.97 pd=14.18 ps=14.18
+xp1 n1 a  VDD VDD sky130_fd_pr__pfet_01v8 w=6.7 l=0.15 ad=1.94 as=1.94 pd=13.98 ps=13.98
+xn1 n1 a  VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xp2 y  n1 VDD VDD sky130_fd_pr__pfet_01v8 w=6.7 l=0.15 ad=1.94 as=1.94 pd=13.98 ps=13.98
+xn2 y  n1 VSS VSS sky130_fd_pr__nfet_01v8 w=3.4 l=0.3 ad=0.99 as=0.99 pd=7.38 ps=7.38
 .ends dll_pfd_inbuf
 
 * CONTROLLER CLOCK BUFFER

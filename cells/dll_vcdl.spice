@@ -30,14 +30,11 @@ xsn6 sn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.435 as=0.435 pd=3.29 ps
 .ends dll_vcdl_stage
 
 * TAP DUMMY BUFFER
-* An exact copy of the first inverter of the detector's input buffer, two
-* fingers each with the drawn junctions, so every tap sees the gate load
-* that taps 0 and 8 see.
+* An exact copy of the first inverter of the detector's input buffer, so
+* every tap sees the gate load that taps 0 and 8 see.
 .subckt dll_vcdl_dummy in VDD VSS
-xpa out in VDD VDD sky130_fd_pr__pfet_01v8 w=6.7 l=0.15 ad=0.97 as=1.94 pd=6.99 ps=13.98
-xpb out in VDD VDD sky130_fd_pr__pfet_01v8 w=6.7 l=0.15 ad=0.97 as=1.94 pd=6.99 ps=13.98
-xna out in VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.35 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xnb out in VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.35 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xp  out in VDD VDD sky130_fd_pr__pfet_01v8 w=6.7 l=0.15 ad=1.94 as=1.94 pd=13.98 ps=13.98
+xn  out in VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends dll_vcdl_dummy
 
 * V-TO-I, SOURCE-DEGENERATED

@@ -103,3 +103,51 @@ Cases of the second reading
      - medium
      - ``clk_ctrl`` has its own buffer in dll_pfd with an identical dummy on buffered tap 8. Every transistor bench loads ``clk_ctrl`` with a sky130_fd_sc_hd__clkbuf_4 input and 20 fF of route.
      - phase_error and phase_error_mismatch in CI.
+
+Findings on the first circuit
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - Pump and detector set the static error and its spread. Tap 8 locked 40.5 to 51.5 ps early at ss_cold and ff, and the worst of 16 samples was 100 to 148 ps. The reset overlap was 193 ps at tt and 275 to 285 ps at ss, UP lost about 17% against DN at ss_cold, and the pump pairs of 0.3 to 0.6 um^2 gave sigma(ΔI/I) near 18%.
+     - high
+     - A C-element reset and one pulse gate that ends UP and DN at the same time, a 6 um UP switch, clamps that empty each source node as its switch opens, and a pump whose DN diode is fed by a replica of the UP source, all at L = 0.5 um and 1 to 2 um^2 a device. No amplifier was needed, so there is no stability bench. A 16-sample run then showed the detector's input buffers, not the pump, setting most of the spread, and their first inverter doubled in area.
+     - phase_error and lock_time at every corner (lock bench), phase_error_mismatch and tap_lock (locked bench, 16 samples) in CI, with the pump rows of finding 12.
+   * - 12
+     - The pump record read DC currents with the switches held on, so it saw no tail and no turn-on, and read the overlap at a fixed 0.9 V.
+     - medium
+     - The pump bench in CI takes tap 0 and tap 8 from one line with the tap loads of dll_core, trims vctrl until the line spans one period at the corner, and drives the detector through its real buffers. It prints the overlap at VDD/2, the net charge a cycle over I_dn (read on a 0.2 pF meter), the pump currents and the arming order.
+     - Rows pump_overlap and pump_charge at every corner, pump_charge_sigma over 16 samples at tt, arming at every corner, and the planted arming fault. Its net charge does not yet agree with the locked loop at every corner (``signoff/pending``).
+   * - 13
+     - The floor leaves the controller without a clock: buffered tap 0 stuck high at ss_cold with 55% duty and vctrl at 0.
+     - high
+     - Cause found in the floor deck: tap 0 on the floor needs about 4 ns for a full swing and gets 3.6 ns at 55% duty, and the input buffer's first inverter, with its PMOS at L = 0.5 um, tripped at 0.62 V. Its PMOS (and the tap dummies') is now at L = 0.15 um. A third more floor current also worked but took the line below its delay budget at ff_cold.
+     - Floor deck at every corner with 45% and 55% duty, and the relock deck over 4 samples at ss_cold (``make records``).
+   * - 14
+     - Extraction moves the odd/even balance: the schematic's PMOS starver junctions described one 60 um stripe.
+     - high
+     - The finger plan came first (six starver fingers of the diode's own width, per-finger junctions in the schematic), and the line was rebalanced on it before drawing.
+     - line_tap_interval on the extracted line in ``signoff/vcdl.toml``, and every row of ``signoff/dll.toml`` runs on the extracted line.
+   * - 15
+     - Power had 42 uW of margin at tt before extraction.
+     - medium
+     - A 1:6 bias mirror with the copies re-ratioed, and latch input inverters at half their width.
+     - power at tt in CI (lock bench), and the power deck's breakdown by block (``make records``).
+   * - 16
+     - CI took 42 minutes on an idle machine, and the planted fault reran the 11-minute lock bench alone.
+     - high
+     - The controller's runs cost more because ngspice drops trtol to 1 in any deck with an XSPICE instance. The lock bench runs 1840 ns, and the planted fault is aimed at the arming row of the pump bench.
+     - The CI time recorded in the design notes.
+   * - 17
+     - supply_step measured the line (tap 8 less tap 0), not tap 8.
+     - low
+     - tap8_shift_ps is tap 8 against the REF edge that launched it, so the reference buffer and S0 count.
+     - supply_step at every corner (stretch row) in CI, with the measure's tests.

@@ -9,7 +9,7 @@ SWITCH_P_W, SWITCH_P_L, SWITCH_P_NF = 4.0, 0.15, 2
 SWITCH_N_W, SWITCH_N_L, SWITCH_N_NF = 2.0, 0.15, 1
 STARVER_N_W, STARVER_N_L, STARVER_N_NF = 3.0, 1.0, 6
 V2I_W, V2I_L, V2I_NF = 10.0, 1.0, 2
-TAP_DUMMY_P_W, TAP_DUMMY_P_L = 6.7, 0.15  # two fingers each, as the detector's input buffer
+TAP_DUMMY_P_W, TAP_DUMMY_P_L = 6.7, 0.15  # the detector's input buffer, first inverter
 TAP_DUMMY_N_W, TAP_DUMMY_N_L = 3.0, 0.35
 FLOOR_P_W, FLOOR_P_L = 2.0, 1.0
 FLOOR_N_W, FLOOR_N_L = 4.0, 1.0
@@ -263,7 +263,7 @@ def stage_widths():
     sp = strip_width(STARVER_P_NF + 2, STARVER_P_L)
     mp = strip_width(SWITCH_P_NF, SWITCH_P_L)
     mn = strip_width(SWITCH_N_NF, SWITCH_N_L)
-    dummy = strip_width(2, max(TAP_DUMMY_P_L, TAP_DUMMY_N_L))
+    dummy = strip_width(1, max(TAP_DUMMY_P_L, TAP_DUMMY_N_L))
     switch_x = max(sn, sp) + GAP
     spine_x = switch_x + max(mp, mn) + 0.3
     dummy_x = spine_x + 0.5
@@ -312,26 +312,20 @@ def stage(d, x0, out, tap_dummy):
 
     tap_end = spine
     if tap_dummy:
-        # two fingers a row around one shared drain; the shorter gates sit
-        # inside the longer ones' width, so the drains line up in one column
+        # the shorter gate sits inside the longer one's width, right-aligned,
+        # so both drains line up in one column
         l = max(TAP_DUMMY_P_L, TAP_DUMMY_N_L)
-        nets = ["VDD", "dout", "VDD"]
-        dp = d.strip(x0 + dummy_x + l - TAP_DUMMY_P_L, P_BOTTOM, TAP_DUMMY_P_W, TAP_DUMMY_P_L, nets)
-        nets = ["VSS", "dout", "VSS"]
-        dn = d.strip(x0 + dummy_x + l - TAP_DUMMY_N_L, N_TOP - TAP_DUMMY_N_W, TAP_DUMMY_N_W, TAP_DUMMY_N_L, nets)
-        bar = (TAP_Y - 0.175, TAP_Y + 0.175)
-        for strip, y0, y1 in ((dn, dn.y0 - ENDCAP, bar[1]), (dp, bar[0], dp.y1 + ENDCAP)):
-            for i in range(2):
-                d.finger(strip, i, y0, y1)
-        d.rect(POLY, dn.gates[0] - TAP_DUMMY_N_L / 2, bar[0], dn.gates[1] + TAP_DUMMY_N_L / 2, bar[1])
+        dp = d.strip(x0 + dummy_x + l - TAP_DUMMY_P_L, P_BOTTOM, TAP_DUMMY_P_W, TAP_DUMMY_P_L, ["VDD", "dout"])
+        dn = d.strip(x0 + dummy_x + l - TAP_DUMMY_N_L, N_TOP - TAP_DUMMY_N_W, TAP_DUMMY_N_W, TAP_DUMMY_N_L, ["VSS", "dout"])
+        middle = TAP_Y + 0.175
+        d.finger(dn, 0, dn.y0 - ENDCAP, middle)
+        d.finger(dp, 0, TAP_Y - 0.175, dp.y1 + ENDCAP)
         # the pad sits left of the drain column that crosses the channel
         pad = dn.gates[0] - max(0.0, 0.36 - (SD + l) / 2)
         d.gate_pad(pad, TAP_Y)
         d.li_column(dp.regions[1], dn.li_bottom, dp.li_top)
-        for x in (dp.regions[0], dp.regions[2]):
-            d.li_column(x, dp.li_top - 0.1, NTAP_Y[0] + 0.05)
-        for x in (dn.regions[0], dn.regions[2]):
-            d.li_column(x, PTAP_Y[1] - 0.05, dn.li_bottom + 0.1)
+        d.li_column(dp.regions[0], dp.li_top - 0.1, NTAP_Y[0] + 0.05)
+        d.li_column(dn.regions[0], PTAP_Y[1] - 0.05, dn.li_bottom + 0.1)
         tap_end = pad
     d.strap(spine, tap_end, TAP_Y)
     if out.startswith("tap"):

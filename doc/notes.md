@@ -71,9 +71,10 @@ Each note is a failure met while bringing the circuit up, first at typical and t
 
 ## The detector's input buffers set the static error's spread
 
-- Seen in the locked bench over 16 samples at tt with the new detector and pump and the first inverter of each input buffer at about 1 um^2 a device: signed sigma 20.7 ps, worst sample 44 ps. At ss_cold the worst was 49.5 ps and 8 of 32 samples did not lock within 40 ps.
+- Seen in the locked bench over 16 samples at tt with the new detector and pump, the first inverter of each input buffer at 6.7/0.15 over 3/0.35: signed sigma 20.7 ps, worst sample 44 ps. At ss_cold the worst was 49.5 ps and some samples did not stay within 40 ps.
 - Cause: the tap edges are slow, so a threshold offset in the first inverter of the input buffer becomes a large time offset. Doubling the pump's device areas left the sigma at 18.9 ps, while doubling the input buffers' areas brought it to 9.8 ps (worst 20.4 ps, every sample locked).
-- Fix: the first inverter has two fingers of 6.7/0.15 (pfet) and 3/0.35 (nfet), the second is twice its old size, and the tap dummies on taps 1 to 7 are the same two-finger inverter, drawn. The heavier taps raised the locked vctrl from 0.80 to 0.89 V at tt and from 1.05 to 1.19 V at ss_cold, which leaves 0.43 V of headroom there.
+- Tried: both inverters of the buffer at twice the area, in two fingers, with the same two-finger inverter drawn as the tap dummy on taps 1 to 7. The heavier taps raised the locked vctrl from about 0.80 to 0.89 V at tt and to 1.19 V at ss_cold, and the power deck at tt read 1.17 mW (line 735 uW, detector 273 uW) against the 0.9 mW limit: more stage current at the higher vctrl, and more crossover current in the dummies and buffers, whose inputs are the slow taps.
+- Status: not taken. The buffers stay at the smaller size, and the spread stays as measured in CI. A buffer that resolves a slow edge with less offset and without crossover current (a longer-L first stage with more gain after it) is the next thing to try.
 
 ## Floor left the controller without a clock
 
@@ -138,17 +139,17 @@ K comes from the lock bench's acquisition transient, as one less the median rati
 
 ## Floor current at vctrl = 0
 
-The floor bench runs the line on the floor current alone, with the detector's input buffer on tap 0, at 45% and 55% REF duty.
+The floor bench runs the line on the floor current alone, with the detector on tap 0, at 45% and 55% REF duty. Runs of 2026-12-24 through `signoff sim` on commit f3614bb:
 
-| Corner | Tap 0 swing, 45% | Buffered tap 0, 45% | Tap 0 swing, 55% | Buffered tap 0, 55% |
+| Corner | Tap 0, 45% | Buffered tap 0, 45% | Tap 0, 55% | Buffered tap 0, 55% |
 |---|---|---|---|---|
-| tt | -0.01 to 1.51 V | toggles | 0.16 to 1.80 V | toggles |
-| ss_cold | 0.00 to 1.19 V | toggles | 0.28 to 1.57 V | stays high |
-| ss_hot | 0.03 to 1.16 V | toggles | 0.34 to 1.55 V | 0.54 to 1.64 V |
-| ff_cold | rail to rail | toggles | rail to rail | toggles |
-| ff_hot | 0.00 to 1.83 V | toggles | 0.07 to 2.01 V | toggles |
+| tt | -0.00 to 1.44 V | -0.04 to 1.84 V | 0.33 to 1.81 V | -0.01 to 1.81 V |
+| ss_cold | 0.02 to 1.12 V | -0.02 to 1.66 V | 0.50 to 1.59 V | -0.02 to 1.66 V |
+| ss_hot | 0.04 to 1.13 V | -0.02 to 1.64 V | 0.52 to 1.60 V | -0.03 to 1.64 V |
+| ff_cold | -0.02 to 1.84 V | -0.05 to 2.01 V | 0.06 to 2.02 V | -0.04 to 2.00 V |
+| ff_hot | -0.00 to 1.76 V | -0.03 to 2.02 V | 0.16 to 2.00 V | -0.03 to 1.99 V |
 
-Tap 8 does not move at any corner. At ss_cold with 55% duty buffered tap 0 stays high, so a loop held there would stop the controller's clock, the hang of the second review's first case. The relock runs below recovered at ss_cold with 55% duty.
+Buffered tap 0, the controller's clock, swings rail to rail at every corner and both duties, although tap 0 on the floor swings only part of the rail at ss. Tap 8 does not move at any corner. Before the input buffer's PMOS went to L = 0.15 um, buffered tap 0 stayed high at ss_cold with 55% duty.
 
 ## Slip set at the start
 
