@@ -29,12 +29,14 @@ xsn5 sn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.435 as=0.435 pd=3.29 ps
 xsn6 sn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.435 as=0.435 pd=3.29 ps=3.29
 .ends dll_vcdl_stage
 
-* TAP DUMMY BUFFER
-* An exact copy of the first inverter of the detector's input buffer, so
-* every tap sees the gate load that taps 0 and 8 see.
+* TAP DUMMY LOAD
+* The gates of the detector's first input inverter, so every tap sees the
+* gate load that taps 0 and 8 see. Drains sit on their own rails: as an
+* inverter on the slow tap edges the dummy drew about 14 uW of crossover
+* current at tt, seven times over.
 .subckt dll_vcdl_dummy in VDD VSS
-xp  out in VDD VDD sky130_fd_pr__pfet_01v8 w=6.7 l=0.15 ad=1.94 as=1.94 pd=13.98 ps=13.98
-xn  out in VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xp  VDD in VDD VDD sky130_fd_pr__pfet_01v8 w=6.7 l=0.15 ad=1.94 as=1.94 pd=13.98 ps=13.98
+xn  VSS in VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends dll_vcdl_dummy
 
 * V-TO-I, SOURCE-DEGENERATED

@@ -312,20 +312,20 @@ def stage(d, x0, out, tap_dummy):
 
     tap_end = spine
     if tap_dummy:
-        # the shorter gate sits inside the longer one's width, right-aligned,
-        # so both drains line up in one column
+        # gate-only load: each drain goes to its own rail. The shorter gate
+        # sits inside the longer one's width, right-aligned.
         l = max(TAP_DUMMY_P_L, TAP_DUMMY_N_L)
-        dp = d.strip(x0 + dummy_x + l - TAP_DUMMY_P_L, P_BOTTOM, TAP_DUMMY_P_W, TAP_DUMMY_P_L, ["VDD", "dout"])
-        dn = d.strip(x0 + dummy_x + l - TAP_DUMMY_N_L, N_TOP - TAP_DUMMY_N_W, TAP_DUMMY_N_W, TAP_DUMMY_N_L, ["VSS", "dout"])
+        dp = d.strip(x0 + dummy_x + l - TAP_DUMMY_P_L, P_BOTTOM, TAP_DUMMY_P_W, TAP_DUMMY_P_L, ["VDD", "VDD"])
+        dn = d.strip(x0 + dummy_x + l - TAP_DUMMY_N_L, N_TOP - TAP_DUMMY_N_W, TAP_DUMMY_N_W, TAP_DUMMY_N_L, ["VSS", "VSS"])
         middle = TAP_Y + 0.175
         d.finger(dn, 0, dn.y0 - ENDCAP, middle)
         d.finger(dp, 0, TAP_Y - 0.175, dp.y1 + ENDCAP)
-        # the pad sits left of the drain column that crosses the channel
         pad = dn.gates[0] - max(0.0, 0.36 - (SD + l) / 2)
         d.gate_pad(pad, TAP_Y)
-        d.li_column(dp.regions[1], dn.li_bottom, dp.li_top)
-        d.li_column(dp.regions[0], dp.li_top - 0.1, NTAP_Y[0] + 0.05)
-        d.li_column(dn.regions[0], PTAP_Y[1] - 0.05, dn.li_bottom + 0.1)
+        for x in dp.regions:
+            d.li_column(x, dp.li_top - 0.1, NTAP_Y[0] + 0.05)
+        for x in dn.regions:
+            d.li_column(x, PTAP_Y[1] - 0.05, dn.li_bottom + 0.1)
         tap_end = pad
     d.strap(spine, tap_end, TAP_Y)
     if out.startswith("tap"):

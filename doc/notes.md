@@ -67,7 +67,7 @@ Each note is a failure met while bringing the circuit up, first at typical and t
 - Seen in the CI run of commit 406517f: tap 8 locked 40.5, 46.5 and 51.5 ps early at ss_cold, ff_cold and ff_hot, and the worst of 16 samples was 100 to 148 ps.
 - Cause: the reset overlap was 193 ps at tt and 275 to 285 ps at ss, partly because the 0.7 um UP switch needed 60 to 100 ps to turn on. The UP source at L = 0.3 um lost drain voltage as vctrl rose, so UP fell about 17% below DN at ss_cold while the DN trim centred tt only. The pump pairs of 0.3 to 0.6 um^2 gave a random pump error near 18%.
 - First try: the old AOI detector with the new pump (below) locked 46 ps early at tt and 136 ps early at ss_cold (locked bench, extracted line). A gate-level search over the detector's driver sizes then ran the pump bench of that time at tt, ss_cold and ff_hot for each candidate.
-- Fix: the detector's reset is a static C-element of UP and DN, and both pulses end through one gate (both_b = nand(up_d, dn_d)) that reaches UP through an always-on transmission gate and DN through an inverter, so both see it at the same time. The pump mirrors one copy of vbn for both sources, the DN diode is fed by a replica of the UP source with its switch, each diode sits under an always-on copy of its switch and has a MIM capacitor, and clamps empty each source node as its switch opens. The UP switch is 6 um wide. At nominal the locked bench gives +3.6 ps at tt, +12.8 at ss_cold, -4.8 at ss_hot, +7.5 at ff_cold and +23.2 at ff_hot (runs of 2026-12-24 on commit f3614bb).
+- Fix: the detector's reset is a static C-element of UP and DN, and both pulses end through one gate (both_b = nand(up_d, dn_d)) that reaches UP through an always-on transmission gate and DN through an inverter, so both see it at the same time. The pump mirrors one copy of vbn for both sources, the DN diode is fed by a replica of the UP source with its switch, each diode sits under an always-on copy of its switch and has a MIM capacitor, and clamps empty each source node as its switch opens. The UP switch is 6 um wide. Without mismatch the locked bench gives a phase error of +13.8 ps at tt, -1.2 at ss_cold, -13.7 at ss_hot, +4.1 at ff_cold and +30.0 at ff_hot (positive is tap 8 late; runs of 2026-12-24 through `signoff sim` on commit c2aba2d). ff_hot is above the 25 ps aimed at, though inside the row's 40 ps.
 
 ## The detector's input buffers set the static error's spread
 
@@ -107,7 +107,7 @@ Each note is a failure met while bringing the circuit up, first at typical and t
 
 # Recorded runs
 
-These runs stand outside CI. `make records` runs them through `signoff sim` on the configuration `bench/records/records.toml`, which adds their benches to the project's own. The figures below are from the runs of 2026-12-23 on the final cells unless a line says otherwise.
+These runs stand outside CI. `make records` runs them through `signoff sim` on the configuration `bench/records/records.toml`, which adds their benches to the project's own, and `make crossings` runs the blocks' shortest benches at the crossing corners of `bench/records/crossings.toml`. Each section names its runs and the cells they used.
 
 ## Sampler threshold
 
@@ -139,17 +139,17 @@ K comes from the lock bench's acquisition transient, as one less the median rati
 
 ## Floor current at vctrl = 0
 
-The floor bench runs the line on the floor current alone, with the detector on tap 0, at 45% and 55% REF duty. Runs of 2026-12-24 through `signoff sim` on commit f3614bb:
+The floor bench runs the line on the floor current alone, with the detector on tap 0, at 45% and 55% REF duty. Runs of 2026-12-24 through `signoff sim` on commit c2aba2d:
 
 | Corner | Tap 0, 45% | Buffered tap 0, 45% | Tap 0, 55% | Buffered tap 0, 55% |
 |---|---|---|---|---|
-| tt | -0.00 to 1.44 V | -0.04 to 1.84 V | 0.33 to 1.81 V | -0.01 to 1.81 V |
-| ss_cold | 0.02 to 1.12 V | -0.02 to 1.66 V | 0.50 to 1.59 V | -0.02 to 1.66 V |
-| ss_hot | 0.04 to 1.13 V | -0.02 to 1.64 V | 0.52 to 1.60 V | -0.03 to 1.64 V |
-| ff_cold | -0.02 to 1.84 V | -0.05 to 2.01 V | 0.06 to 2.02 V | -0.04 to 2.00 V |
-| ff_hot | -0.00 to 1.76 V | -0.03 to 2.02 V | 0.16 to 2.00 V | -0.03 to 1.99 V |
+| tt | -0.01 to 1.61 V | -0.06 to 1.85 V | 0.15 to 1.83 V | -0.03 to 1.84 V |
+| ss_cold | 0.01 to 1.24 V | -0.02 to 1.66 V | 0.37 to 1.60 V | -0.02 to 1.66 V |
+| ss_hot | 0.02 to 1.25 V | -0.03 to 1.65 V | 0.38 to 1.61 V | -0.03 to 1.64 V |
+| ff_cold | -0.02 to 2.00 V | -0.09 to 2.02 V | -0.00 to 2.03 V | -0.07 to 2.00 V |
+| ff_hot | -0.01 to 1.92 V | -0.01 to 1.99 V | 0.05 to 2.02 V | -0.02 to 2.04 V |
 
-Buffered tap 0, the controller's clock, swings rail to rail at every corner and both duties, although tap 0 on the floor swings only part of the rail at ss. Tap 8 does not move at any corner. Before the input buffer's PMOS went to L = 0.15 um, buffered tap 0 stayed high at ss_cold with 55% duty.
+Buffered tap 0, the controller's clock, swings rail to rail at every corner and both duties, although tap 0 on the floor swings only part of the rail at ss. Tap 8 stands still except at ff_cold with 45% duty, where the floor alone carries the edges through the line. Before the input buffer's PMOS went to L = 0.15 um, buffered tap 0 stayed high at ss_cold with 55% duty.
 
 ## Slip set at the start
 
@@ -165,6 +165,15 @@ The lock bench at 45% and 55% REF duty (`lock_duty45`, `lock_duty55`, generated 
 | 55% | 0 | -26.6 ps | 49 | 0.16 | 0.79 V | 0.94 ns |
 
 Every one of the 16 codes read right at both duties, and no tap-0 edge was out of phase with REF. At 50% duty (the CI run) the phase error was -28.1 ps, so duty moves it by about 1.5 ps either way.
+
+The same two variants at ss_cold, run on 2026-12-24 through `signoff sim` on commit c2aba2d:
+
+| Duty | Function errors | Phase error | Lock cycle | K | vctrl | Power | REF to tap 0 |
+|---|---|---|---|---|---|---|---|
+| 45% | 0 | +7.4 ps | 47 | 0.075 | 1.05 V | 0.693 mW | 0.84 ns |
+| 55% | 0 | +8.1 ps | 49 | 0.030 | 1.04 V | 0.690 mW | 0.84 ns |
+
+Every code read right and no tap-0 edge was out of phase with REF at either duty. K is below the 0.12 to 0.24 aimed at; see Loop gain.
 
 ## Relock
 
@@ -183,6 +192,8 @@ The relock deck (`relock`) locks dll_top from reset, gates REF off from 1.6 to 2
 In every run LOCK stayed high through the gap, since the controller's clock (buffered tap 0) stops with REF, and DN, set by the last tap-8 edge, drained `vctrl` to 0 V. After the gap the slip flip-flop set 18 to 19 ns after REF's first edge, which fits the third tap-0 edge after the gap: the first meets the held DN and resets both flip-flops, the second sets UP with no tap-8 edge behind it, and the third finds UP still set. The controller then dropped LOCK, reset `vctrl` to VDD and locked again, and `vctrl` came back to its value before the gap within 1 mV. Only the figures in the table were measured; the deck saves no tap waveform.
 
 The floor deck, where `vctrl` is held at 0 with REF running and the taps are measured from 100 to 200 ns, found buffered tap 0 stuck high at ss_cold with 55% duty, yet the loop here recovered at that corner and duty. Why was not traced; the difference is that here the line has settled through the gap and the pump acts from the first edges on. The rule that S0 pass REF at `vctrl` = 0 in the steady state is still not met at ss_cold (see `floor_s0` in the pending list). The relock runs had no mismatch.
+
+These runs used the first detector and pump. A relock run over 4 mismatch samples at ss_cold was started with the input buffers at twice their present area and stopped unfinished when they changed back. It has not run on the present cells and stays in `signoff/pending`.
 
 # CPU time
 
