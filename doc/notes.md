@@ -119,19 +119,21 @@ The sampler bench places the data edge a set time ahead of the clock edge, both 
 | ss_cold | 110 ps early | 125 ps early | 60 to 150 ps |
 | ff_cold | 60 ps early | 75 ps early | 60 to 150 ps |
 
-## Reset overlap and pump mismatch
+## Power by block
 
-The pump bench drives the detector with aligned tap-like edges and reads the UP pulse width, and reads the UP and DN currents of a pump whose line copy sets vbp and vbn from the same vctrl. Mismatch is (UP - DN) over their mean, at the locked vctrl of the CI run.
+The power deck (`power`) locks dll_core at tt from the typical locked voltage and reads each block's supply current over 32 locked cycles. Run of 2026-12-24 through `signoff sim` on commit 870f822, extracted line:
 
-| Corner | Overlap | Locked vctrl | Pump mismatch there | Target |
-|---|---|---|---|---|
-| tt | 193 ps | 0.80 V | -9.9% | overlap 80 to 150 ps, mismatch within 5% |
-| ss_cold | 275 ps | 1.03 V | about -31% | |
-| ss_hot | 285 ps | 0.92 V | about -15% | |
-| ff_cold | 140 ps | 0.72 V | about -4% | |
-| ff_hot | 149 ps | 0.73 V | about +2% | |
+| Block | Power |
+|---|---|
+| Reference buffer | 22.1 uW |
+| Line with its bias and tap dummies | 461.0 uW |
+| Detector with its input buffers | 229.7 uW |
+| Charge pump | 35.7 uW |
+| Sampler | 24.4 uW |
+| Nine phase latches | 74.2 uW |
+| Core | 847.1 uW |
 
-Neither target is met at ss. The DN excess at tt is deliberate (see the note on trimming the DN copy), and it grows with vctrl because the UP source loses drain voltage as vctrl rises.
+The bench's own loads drew 4.4 uW more. With the tap dummies as inverters (commit c2aba2d) the same deck read 954.4 uW, the line alone 564.2 uW, and with the input buffers and dummies at twice that area 1171.2 uW. The detector drew 140 uW in its first design (AOI reset, input buffers at L = 0.5 um) and draws about 90 uW more now. Its flip-flop outputs and pulse drivers are larger and its input buffers have a short-L PMOS; the share of each was not measured.
 
 ## Loop gain
 
