@@ -119,6 +119,20 @@ The sampler bench places the data edge a set time ahead of the clock edge, both 
 | ss_cold | 110 ps early | 125 ps early | 60 to 150 ps |
 | ff_cold | 60 ps early | 75 ps early | 60 to 150 ps |
 
+## Pump bench
+
+The pump bench in CI takes tap 0 and tap 8 from one extracted line with the tap loads of dll_core, trims vctrl by secant steps until the line spans one period, and after eleven periods reads the detector's UP pulse width at VDD/2 (the reset overlap), the net charge of four cycles on a 0.2 pF meter over the DN current, and the pump currents. A second detector checks the arming order with tap 8 4 ns late. Runs of 2026-12-24 through `signoff sim` on commit 870f822, no mismatch:
+
+| Corner | vctrl | Residual skew | Overlap | Net charge | UP against DN | Pairing errors |
+|---|---|---|---|---|---|---|
+| tt | 0.789 V | -0.75 ps | 76.4 ps | -3.9 ps | -0.7% | 0 |
+| ss_cold | 1.041 V | +0.16 ps | 116.1 ps | -17.0 ps | -4.5% | 0 |
+| ss_hot | 0.915 V | +0.08 ps | 109.6 ps | +1.7 ps | -2.8% | 0 |
+| ff_cold | 0.700 V | -0.77 ps | 57.0 ps | +13.9 ps | +1.1% | 0 |
+| ff_hot | 0.700 V | -1.81 ps | 53.5 ps | -27.5 ps | +0.4% | 0 |
+
+The overlap is inside 40 to 120 ps and the currents within 5% at every corner, but the net charge misses ±10 ps at ss_cold and at both ff corners. Over 16 mismatch samples at tt the net charge spread with a sigma of 27.7 ps (CI run of commit b8ea294). Neither figure tracks the locked loop, whose static error at tt is +22 ps without mismatch (locked bench on the same commit) and spread with a signed sigma of 11.0 ps over its 16 samples at tt in the same CI run. The cause of the disagreement was not found. The two benches differ in the held vctrl (an ideal source against the filter) and in how long each waits for the line's bias to settle.
+
 ## Power by block
 
 The power deck (`power`) locks dll_core at tt from the typical locked voltage and reads each block's supply current over 32 locked cycles. Run of 2026-12-24 through `signoff sim` on commit 870f822, extracted line:
@@ -137,7 +151,7 @@ The bench's own loads drew 4.4 uW more. With the tap dummies as inverters (commi
 
 ## Loop gain
 
-K comes from the lock bench's acquisition transient, as one less the median ratio of successive phase errors between 60 ps and 1.5 ns (the figure loop_gain of the CI run). K is 0.19 at tt, 0.11 at ss_hot and 0.09 at ss_cold, below the 0.12 to 0.24 target at ss, and 0.36 to 0.40 at ff, above it.
+K comes from the lock bench's acquisition transient, as one less the median ratio of successive phase errors between 60 ps and 1.5 ns (the figure loop_gain). In the CI run of commit b8ea294 K is 0.176 at tt, 0.112 at ss_cold, 0.198 at ss_hot, 0.127 at ff_cold and 0.156 at ff_hot, inside the 0.12 to 0.24 aimed at except at ss_cold. The 45% and 55% duty runs at ss_cold read 0.075 and 0.030 from the same transient measure while locking in 47 and 49 cycles. The readings at ss_cold differ by more than duty alone seems to explain, so the measure may be coarse there; that was not checked. With the first detector and pump K was 0.19 at tt, 0.09 to 0.11 at ss and 0.36 to 0.40 at ff.
 
 ## Floor current at vctrl = 0
 
@@ -197,7 +211,25 @@ The floor deck, where `vctrl` is held at 0 with REF running and the taps are mea
 
 These runs used the first detector and pump. A relock run over 4 mismatch samples at ss_cold was started with the input buffers at twice their present area and stopped unfinished when they changed back. It has not run on the present cells and stays in `signoff/pending`.
 
+## Crossings
+
+`make crossings` runs the line trim, sampler, floor and pump benches at the four corners of `bench/records/crossings.toml`: slow devices at 1.98 V, fast devices at 1.62 V, and each with the passives of the other end. It has not run to the end on the present cells; the one attempt on commit c2aba2d was stopped to keep the machine free for the sign-off run. An earlier run of the line and sampler benches, on the first detector and pump (2026-12-23, the cells after commit 44b2fc7), gave:
+
+| Corner | Line vctrl at one period | Line intervals | Sampler reads late up to | Sampler reads early from |
+|---|---|---|---|---|
+| ss_cold_1v98 | 0.909 V | 0.881 to 1.109 ns | 75 ps early | 90 ps early |
+| ff_hot_1v62 | 0.594 V | 0.844 to 1.166 ns | 100 ps early | 110 ps early |
+| ss_cold_rc_low | 0.801 V | 0.909 to 1.071 ns | 110 ps early | 125 ps early |
+| ff_hot_rc_high | 0.848 V | 0.891 to 1.128 ns | 75 ps early | 90 ps early |
+
+Both blocks worked at every crossing. ff_hot at 1.62 V puts vctrl at 0.59 V, 0.24 V above the vctrl_low limit.
+
 # CPU time
+
+## CI time
+
+The clean-clone CI run of commit b8ea294 (2026-12-24, empty HOME, an otherwise idle 8-core machine) took 4047 s (67 minutes) in all: about 1 minute for tools, `make rtl tables layout` and `make test`, 3514 s for the spec group of `signoff/dll.toml`, 278 s for its planted fault and about 3 minutes for `signoff/vcdl.toml` (its spec group 160 s). That is far above the 35 minutes aimed at and leaves little margin against CI's hard limit of 120 minutes on a busy machine. The lock benches at the slow corners, at trtol 1 because of the controller's XSPICE instances, took about 21 minutes before the locked runs could fill the cores. The pump bench added 21 runs of two to four trims each, and the heavier detector and tap loads lengthened every run. Shortening the pump bench's mismatch run and restoring trtol 7 in the controller's benches are the next steps.
+
 
 The first times below are wall-clock times of single-thread ngspice runs in the sign-off run of commit 6285ada on a clean clone (2026-12-23), with eight runs at once on eight cores, read from the run folders.
 
