@@ -50,6 +50,8 @@ cwire  tap VSS 6f
 {loads}
 
 .save {saves}
+* trtol 2 and KLU, as in the loop benches (design notes)
+.options trtol=2 klu
 
 .control
 set num_threads=1

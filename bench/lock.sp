@@ -58,12 +58,17 @@ xcode2_load CODE2 0 0 VDD VDD code2_in sky130_fd_sc_hd__inv_1
 + v(TAP6) v(TAP7) v(TAP8) v(LOCK) v(CODE0) v(CODE1) v(CODE2) v(xdut.xcore.vctrl)
 + v(xdut.xcore.stopclk) i(vdd)
 
-* ngspice drops trtol from 7 to 1 in any deck with an XSPICE instance, which
-* more than doubles the time points. Leave it at 1: with xtrtol between 2
-* and 7 the static phase error moved by 1 to 4 ps.
+* TIME STEP
+* ngspice drops trtol from 7 to 1 in any deck with an XSPICE instance, and
+* only xtrtol sets it. At 2, as in the benches without the controller, the
+* static phase error stayed within 0.5 ps of trtol 1 at tt and ss_cold, the
+* lock cycle and power did not move, and the run took a quarter less time
+* (design notes). KLU gives the same figures as Sparse in less time.
+.options klu
 .tran 100p 1840n
 
 .control
+set xtrtol=2
 run
 let tap0 = v(xdut.xcore.tap0)
 let vctrl = v(xdut.xcore.vctrl)

@@ -1,4 +1,4 @@
-locked: dll_core from the typical locked control voltage, 100 cycles
+locked: dll_core from the typical locked control voltage, 85 cycles
 
 .include $ROOT/top/dll_core.spice
 
@@ -40,7 +40,17 @@ xbus7 TAP7 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xbus8 TAP8 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 .save v(xdut.tap0) v(TAP1) v(TAP2) v(TAP3) v(TAP4) v(TAP5) v(TAP6) v(TAP7) v(TAP8) v(xdut.vctrl)
-.tran 100p 810n
+* TIME STEP
+* At ngspice's default trtol of 7 this loop read 18 ps late at tt and rang by
+* +-20 ps with a period of about 11 cycles at ss_cold, where trtol 1 and 2
+* hold it still within 1 ps of the lock bench's figure (design notes). KLU
+* gives the same figures as Sparse in less time.
+.options trtol=2 klu
+
+* 85 cycles: a lock at cycle 60, the latest that tap_lock allows, and its
+* 20 cycles in the window still fit, and the phase error is averaged over
+* the last 20.
+.tran 100p 690n
 
 .control
 run

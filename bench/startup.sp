@@ -38,9 +38,17 @@ xcode2_load CODE2 0 0 VDD VDD code2_in sky130_fd_sc_hd__inv_1
 
 .save v(RESETB) v(xdut.xcore.tap0) v(TAP1) v(TAP2) v(TAP3) v(TAP4) v(TAP5)
 + v(TAP6) v(TAP7) v(TAP8) v(LOCK) v(xdut.xcore.vctrl)
-.tran 100p 2880n
+
+* TIME STEP
+* xtrtol 2 and KLU as in the lock bench (design notes).
+* 110 cycles after RESETB: a lock by about cycle 90 and its 20 cycles fit.
+* That is less than the row's 200 cycles, so a later lock reads as no
+* value and fails here.
+.options klu
+.tran 100p 1990n
 
 .control
+set xtrtol=2
 run
 let tap0 = v(xdut.xcore.tap0)
 let vctrl = v(xdut.xcore.vctrl)

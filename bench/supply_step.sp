@@ -3,8 +3,9 @@ supply_step: locked dll_core with a 50 mV supply drop of 1 ns edges
 .include $ROOT/top/dll_core.spice
 
 * SUPPLY
-* The drop comes at 560 ns, once the loop has locked from the precharged filter.
-vdd VDD 0 pwl(0 {vdd} 560n {vdd} 561n {vdd-0.05})
+* The drop comes at 480 ns (cycle 60), once the loop has locked from the
+* precharged filter and held still for ten cycles at every corner.
+vdd VDD 0 pwl(0 {vdd} 480n {vdd} 481n {vdd-0.05})
 
 * REFERENCE, 125 MHz, 50 Ohm, 100 ps edges
 vref ref_src 0 pulse(0 {vdd} 2n 100p 100p 3.9n 8n)
@@ -41,7 +42,12 @@ xbus7 TAP7 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xbus8 TAP8 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 .save v(REF) v(xdut.tap0) v(TAP1) v(TAP2) v(TAP3) v(TAP4) v(TAP5) v(TAP6) v(TAP7) v(TAP8) v(xdut.vctrl)
-.tran 100p 760n
+* TIME STEP
+* trtol 2 as in the locked bench, whose loop rang at the default of 7
+* (design notes). The run ends 15 cycles after the step, well past the
+* largest movement of tap 8.
+.options trtol=2 klu
+.tran 100p 600n
 
 .control
 run

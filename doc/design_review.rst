@@ -124,8 +124,8 @@ Findings on the first circuit
    * - 12
      - The pump record read DC currents with the switches held on, so it saw no tail and no turn-on, and read the overlap at a fixed 0.9 V.
      - medium
-     - The pump bench in CI takes tap 0 and tap 8 from one line with the tap loads of dll_core, trims vctrl until the line spans one period at the corner, and drives the detector through its real buffers. It prints the overlap at VDD/2, the net charge a cycle over I_dn (read on a 0.2 pF meter), the pump currents and the arming order.
-     - Rows pump_overlap and pump_charge at every corner, pump_charge_sigma over 16 samples at tt, arming at every corner, and the planted arming fault. Its net charge does not yet agree with the locked loop at every corner (``signoff/pending``).
+     - The pump bench in CI takes tap 0 and tap 8 from one line with the tap loads of dll_core, trims vctrl until the line spans one period at the corner, and drives the detector through its real buffers. It prints the overlap at VDD/2, the net charge a cycle over I_dn (read on a 0.2 pF meter), the pump currents, and from a second run with tap 8 about 10 ps later the charge's slope and the skew that balances it. The charge moves by 2 to 3.5 ps for each ps of skew near alignment, so the balancing skew, not the net charge, is the loop's static error. A short arming bench checks the pairing order at minimum delay.
+     - Rows pump_overlap and pump_charge at every corner, pump_charge_sigma over 16 samples at tt, arming at every corner (arming bench), and the planted arming fault. pump_charge and pump_charge_sigma are not met (``signoff/pending``).
    * - 13
      - The floor leaves the controller without a clock: buffered tap 0 stuck high at ss_cold with 55% duty and vctrl at 0.
      - high
@@ -144,7 +144,7 @@ Findings on the first circuit
    * - 16
      - CI took 42 minutes on an idle machine, and the planted fault reran the 11-minute lock bench alone.
      - high
-     - The controller's runs cost more because ngspice drops trtol to 1 in any deck with an XSPICE instance. The lock bench runs 1840 ns, and the planted fault is aimed at the arming row of the pump bench.
+     - The controller's runs cost more because ngspice drops trtol to 1 in any deck with an XSPICE instance. At the default of 7 the other benches made the present loop ring, so every transient bench now runs at trtol 2 with KLU. The lock bench runs 1840 ns, the locked bench 85 cycles, the startup bench 110 cycles after RESETB, and the planted fault is aimed at a 76 ns arming bench.
      - The CI time recorded in the design notes.
    * - 17
      - supply_step measured the line (tap 8 less tap 0), not tap 8.

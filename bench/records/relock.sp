@@ -41,9 +41,12 @@ xcode1_load CODE1 0 0 VDD VDD code1_in sky130_fd_sc_hd__inv_1
 xcode2_load CODE2 0 0 VDD VDD code2_in sky130_fd_sc_hd__inv_1
 
 .save v(RESETB) v(LOCK) v(xdut.xcore.vctrl) v(xdut.slip)
+* xtrtol 2 and KLU as in the lock bench (design notes)
+.options klu
 .tran 100p 5800n
 
 .control
+set xtrtol=2
 run
 meas tran lock_first when v(LOCK)=0.9 rise=1
 meas tran lock_drop_gap when v(LOCK)=0.9 fall=1

@@ -1,0 +1,60 @@
+* Blocks of the pump and arming benches: the line with its tap loads, and
+* the detector and pump with the loads they have in dll_core.
+
+* LINE WITH ITS TAP LOADS
+* The reference buffer and the line as in dll_core, every tap loaded with a
+* latch input, 50 fF of bus and its route.
+.subckt pump_line ref vc tap0 tap4 tap8 vbp vbn VDD VSS
+xrefbuf ref clkin VDD VSS dll_refbuf
+cw_clkin clkin VSS 4f
+xline clkin vc tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vbp vbn VDD VSS dll_vcdl
+xlatch0 tap0 VSS q0 qb0 VDD VSS dll_latch
+xbus0 tap0 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+cw_tap0 tap0 VSS 6f
+xlatch1 tap1 VSS q1 qb1 VDD VSS dll_latch
+xbus1 tap1 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+cw_tap1 tap1 VSS 6f
+xlatch2 tap2 VSS q2 qb2 VDD VSS dll_latch
+xbus2 tap2 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+cw_tap2 tap2 VSS 6f
+xlatch3 tap3 VSS q3 qb3 VDD VSS dll_latch
+xbus3 tap3 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+cw_tap3 tap3 VSS 6f
+xlatch4 tap4 VSS q4 qb4 VDD VSS dll_latch
+xbus4 tap4 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+cw_tap4 tap4 VSS 6f
+xlatch5 tap5 VSS q5 qb5 VDD VSS dll_latch
+xbus5 tap5 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+cw_tap5 tap5 VSS 6f
+xlatch6 tap6 VSS q6 qb6 VDD VSS dll_latch
+xbus6 tap6 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+cw_tap6 tap6 VSS 6f
+xlatch7 tap7 VSS q7 qb7 VDD VSS dll_latch
+xbus7 tap7 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+cw_tap7 tap7 VSS 6f
+xlatch8 tap8 VSS q8 qb8 VDD VSS dll_latch
+xbus8 tap8 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+cw_tap8 tap8 VSS 6f
+.ends pump_line
+
+* DETECTOR AND PUMP
+* Loaded as in dll_core: the sampler and its gate dummies on the buffered
+* taps, the controller's clock root on clk_ctrl, and the routes.
+.subckt pump_detector tap0 tap8 arm_src up_b dn vbp vbn vctrl VDD VSS
+xarmbuf arm_src VSS VSS VDD VDD arm_req sky130_fd_sc_hd__buf_2
+xpfd tap0 tap8 arm_req up_b dn slip ref_buf fb_buf clk_ctrl VDD VSS dll_pfd
+xcp up_b dn vbp vbn vctrl VDD VSS dll_cp
+xsampler fb_buf ref_buf late VDD VSS dll_sampler
+xdumd_p VDD ref_buf VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.32 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdumd_n VSS ref_buf VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdumc_n VSS fb_buf  VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdumc_p VDD fb_buf  VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xclkroot clk_ctrl VSS VSS VDD VDD clk_root sky130_fd_sc_hd__clkbuf_4
+cw_clk_ctrl clk_ctrl VSS 20f
+xlate_load late VSS VSS VDD VDD late_in sky130_fd_sc_hd__inv_1
+xslip_load slip VSS VSS VDD VDD slip_in sky130_fd_sc_hd__inv_1
+cw_up_b up_b VSS 3f
+cw_dn dn VSS 3f
+cw_ref_buf ref_buf VSS 6f
+cw_fb_buf fb_buf VSS 6f
+.ends pump_detector

@@ -75,6 +75,7 @@ Each note is a failure met while bringing the circuit up, first at typical and t
 - Cause: the tap edges are slow, so a threshold offset in the first inverter of the input buffer becomes a large time offset. Doubling the pump's device areas left the sigma at 18.9 ps, while doubling the input buffers' areas brought it to 9.8 ps (worst 20.4 ps, every sample locked).
 - Tried: both inverters of the buffer at twice the area, in two fingers, with the same two-finger inverter drawn as the tap dummy on taps 1 to 7. The heavier taps raised the locked vctrl from about 0.80 to 0.89 V at tt and to 1.19 V at ss_cold, and the power deck at tt read 1.17 mW (line 735 uW, detector 273 uW) against the 0.9 mW limit: more stage current at the higher vctrl, and more crossover current in the dummies and buffers, whose inputs are the slow taps.
 - Status: not taken. The buffers stay at the smaller size, and the spread stays as measured in CI. A buffer that resolves a slow edge with less offset and without crossover current (a longer-L first stage with more gain after it) is the next thing to try.
+- Measured again at trtol 2 (runs of 2026-12-24 through `signoff sim`, 16 samples each, the buffers at the smaller size): signed sigma 5.4 ps at ss_cold and 5.9 ps at ss_hot, worst 18.7 ps, every sample locked by cycle 44. The spreads above were read at trtol 7 (see "The locked loop rang at the default time-step tolerance").
 
 ## Floor left the controller without a clock
 
@@ -99,15 +100,38 @@ Each note is a failure met while bringing the circuit up, first at typical and t
 - Seen twice. The first pump bench drove tap 0 and tap 8 from copies of one stage on the reference buffer's sharp edge, and its net charge was about twice the loop's static error. The second took tap 8 from a second line moved in time and integrated the current through a 0 V probe at the pump's output. Its net charge at tt read 44.7 ps with a 20 ps step limit and 14.4 ps with the default step.
 - Cause: the tap 8 edge comes from tap 7 with its own slope, which a stage on the reference buffer does not give, and the switch edges put large currents of both signs through the probe, so its integral followed the time steps. The line's bias also settles from its still start over about two periods, so the first edges are not yet periodic.
 - Fix: the bench now takes tap 0 and tap 8 from one line with the tap loads of dll_core, trims vctrl until the line spans one period, waits eleven periods, and reads the charge as the voltage change of an ideal 0.2 pF meter over four cycles. That read 14.3 ps with the 20 ps step limit and 17.8 ps with the default step.
+- Seen a third time in the CI run of commit b8ea294: that bench's net charge (-3.9 ps at tt, -17.0 at ss_cold, +13.9 at ff_cold, -27.5 at ff_hot) did not follow the loop's static error (+3.9, +7.6, +1.2 and +17.8 ps), and its spread over 16 samples at tt (sigma 27.7 ps) was larger than the loop's.
+- Cause: the bench took off the residual skew at 1 ps of charge a ps, as if only one pulse's width moved. A second run with tap 8 about 10 ps later (runs of 2026-12-24 through `signoff sim`, trtol 2) moved the charge by 3.5 ps a ps at tt and 3.3 at ss_cold: at tt the UP pulse grew by 4.3 ps and the short DN pulse shrank by 17.6 ps (75 to 57 ps at VDD/2) for 10.9 ps of skew, so the widths alone moved by 2 ps a ps; the rest is taken to come from the short DN pulse's shape, which was not measured. The loop cancels the charge of aligned taps with a skew 2 to 3.5 times smaller than the charge itself. trtol 7 added 5 to 9 ps more.
+- Fix: the bench runs at trtol 2, takes the residual skew as the mean over the four metered cycles (at tt the line still drifts by about 6 ps a cycle there), and measures the slope from the second run. It prints the net charge of aligned taps along that slope and the skew at which the charge is zero (`balance_skew_ps`). That skew was +2.7 ps at tt, +6.7 at ss_cold and +14.0 at ff_hot, against the lock bench's +3.9, +7.6 and +17.8 ps.
 
 ## Latch input inverter drew a tenth of the power
 
 - Seen in the power deck at tt: the nine latches drew 98 uW with their 4/0.15 over 1/0.15 input inverters.
 - Fix: 2/0.15 over 0.5/0.15, the same ratio. The latches draw 73.5 uW and the line 478 uW instead of 491 uW (power deck, before the detector and pump changes).
 
+## The locked loop rang at the default time-step tolerance
+
+- Seen in the CI run of commit b8ea294: over 16 mismatch samples the locked bench's static error had a mean of -20.4 ps at ss_cold and -9.5 ps at ss_hot, and five samples at ss never stayed within 40 ps, while the lock bench without mismatch gave +7.6 and +3.2 ps. Without mismatch the locked bench itself read +22.1 ps at tt against the lock bench's +3.9 ps, and at ss_cold its tap 8 swung between -20.9 and +16.5 ps with a period of about 11 cycles, where the lock bench held within 1.5 ps.
+- Cause: the locked, pump and supply_step decks have no XSPICE instance, so they ran at ngspice's default trtol of 7, while the lock and startup benches ran at 1. At 7 the time steps are too coarse for the detector's short reset pulses, and the charge that they deliver comes out wrong from cycle to cycle. The earlier check of trtol (below, under CPU time) was made on the first detector and pump, which have no such pulses.
+- Fix: `.options trtol=2 klu` in every transient bench without the controller, and `set xtrtol=2` with KLU in the lock and startup benches. The figures of the locked bench without mismatch (810 ns, runs of 2026-12-24 through `signoff sim` on commit e5d7ae2 with the options set in a scratch copy of the deck) are below; "cycles 60 to 100" is the range of tap 8's error cycle by cycle.
+
+| Locked bench, no mismatch | tt | tt, cycles 60 to 100 | ss_cold | ss_cold, cycles 60 to 100 | Time at tt |
+|---|---|---|---|---|---|
+| trtol 7 (as CI ran it) | +22.1 ps | +22.1 to +22.1 ps | -2.0 ps | -20.9 to +16.5 ps | |
+| trtol 3 | +2.5 ps | +1.0 to +5.3 ps | +5.8 ps | +0.2 to +10.0 ps | 295 s |
+| trtol 2 | +4.3 ps | +3.0 to +5.7 ps | +7.2 ps | +5.2 to +8.4 ps | 364 s |
+| trtol 2, KLU | +4.2 ps | +2.1 to +5.5 ps | | | 314 s |
+| trtol 1 | +3.8 ps | +2.9 to +4.7 ps | +7.5 ps | +6.2 to +9.3 ps | 405 s |
+| trtol 7, gear | +4.6 ps | -1.6 to +10.1 ps | +5.1 ps | +1.1 to +9.2 ps | 298 s |
+| trtol 7, max step 50 ps | +0.7 ps | -8.9 to +6.3 ps | +9.6 ps | -3.5 to +22.4 ps | 282 s |
+| trtol 1, `bypass=1` | +3.6 ps | -4.9 to +12.7 ps | | | 327 s |
+
+- At trtol 1 the locked bench also gave +3.4 ps at ss_hot and +17.6 ps at ff_hot, and at trtol 2 +17.0 ps at ff_hot, against the lock bench's +3.2 and +17.8 ps (CI run of commit b8ea294). The times are wall-clock with four to eight runs sharing the machine; the trtol 2 runs with and without KLU ran side by side.
+- Every figure above this note that comes from the locked bench, the pump bench or the supply_step bench was read at trtol 7 and carries this error, the spreads of the detector and input-buffer notes among them.
+
 # Recorded runs
 
-These runs stand outside CI. `make records` runs them through `signoff sim` on the configuration `bench/records/records.toml`, which adds their benches to the project's own, and `make crossings` runs the blocks' shortest benches at the crossing corners of `bench/records/crossings.toml`. Each section names its runs and the cells they used.
+These runs stand outside CI. `make records` runs them through `signoff sim` on the configuration `bench/records/records.toml`, which adds their benches to the project's own, and `make crossings` runs the blocks' shortest benches at the crossing corners of `bench/records/crossings.toml`. Each section names its runs and the cells they used. The decks with the controller (the duty, slip-set and relock decks) now run at xtrtol 2 with KLU like the lock bench, but the figures below from them were read at trtol 1 unless a section says otherwise. The floor, sampler and power decks, which have no loop, still run at trtol 7.
 
 ## Sampler threshold
 
@@ -121,17 +145,17 @@ The sampler bench places the data edge a set time ahead of the clock edge, both 
 
 ## Pump bench
 
-The pump bench in CI takes tap 0 and tap 8 from one extracted line with the tap loads of dll_core, trims vctrl by secant steps until the line spans one period, and after eleven periods reads the detector's UP pulse width at VDD/2 (the reset overlap), the net charge of four cycles on a 0.2 pF meter over the DN current, and the pump currents. A second detector checks the arming order with tap 8 4 ns late. Runs of 2026-12-24 through `signoff sim` on commit 870f822, no mismatch:
+The pump bench in CI takes tap 0 and tap 8 from one extracted line with the tap loads of dll_core, trims vctrl by secant steps until the line spans one period, and after eleven periods reads the detector's UP pulse width at VDD/2 (the reset overlap), the net charge of four cycles on a 0.2 pF meter over the DN current, and the pump currents. A second run with tap 8 about 10 ps later gives the charge's slope against skew, and from it the net charge of aligned taps and the skew that balances the charge (`balance_skew_ps`), which is what the loop's static error should be. The arming order has a bench of its own (0 pairing errors at every corner). Runs of 2026-12-24 through `signoff sim` on the benches at trtol 2, no mismatch:
 
-| Corner | vctrl | Residual skew | Overlap | Net charge | UP against DN | Pairing errors |
-|---|---|---|---|---|---|---|
-| tt | 0.789 V | -0.75 ps | 76.4 ps | -3.9 ps | -0.7% | 0 |
-| ss_cold | 1.041 V | +0.16 ps | 116.1 ps | -17.0 ps | -4.5% | 0 |
-| ss_hot | 0.915 V | +0.08 ps | 109.6 ps | +1.7 ps | -2.8% | 0 |
-| ff_cold | 0.700 V | -0.77 ps | 57.0 ps | +13.9 ps | +1.1% | 0 |
-| ff_hot | 0.700 V | -1.81 ps | 53.5 ps | -27.5 ps | +0.4% | 0 |
+| Corner | vctrl | Overlap | UP against DN | Slope | Net charge | Balancing skew | Lock bench's static error |
+|---|---|---|---|---|---|---|---|
+| tt | 0.790 V | 76.5 ps | -0.7% | 3.5 | -9.3 ps | +2.7 ps | +3.9 ps |
+| ss_cold | 1.041 V | 116.3 ps | -4.5% | 3.3 | -21.8 ps | +6.7 ps | +7.6 ps |
+| ss_hot | 0.915 V | 108.4 ps | -2.8% | 3.7 | -4.5 ps | +1.2 ps | +3.2 ps |
+| ff_cold | 0.701 V | 55.1 ps | +1.1% | 2.5 | +3.3 ps | -1.3 ps | +1.2 ps |
+| ff_hot | 0.700 V | 52.8 ps | +0.4% | 2.1 | -29.0 ps | +14.0 ps | +17.8 ps |
 
-The overlap is inside 40 to 120 ps and the currents within 5% at every corner, but the net charge misses ±10 ps at ss_cold and at both ff corners. Over 16 mismatch samples at tt the net charge spread with a sigma of 27.7 ps (CI run of commit b8ea294). Neither figure tracks the locked loop, whose static error at tt is +22 ps without mismatch (locked bench on the same commit) and spread with a signed sigma of 11.0 ps over its 16 samples at tt in the same CI run. The cause of the disagreement was not found. The two benches differ in the held vctrl (an ideal source against the filter) and in how long each waits for the line's bias to settle.
+The static errors in the last column come from the CI run of commit b8ea294 (lock bench, trtol 1). The balancing skew falls 1 to 4 ps short of the loop's static error at every corner. Over 16 mismatch samples at tt the net charge spread with a sigma of 25.5 ps (row pump_charge_sigma, at most 15 ps, not met), the slope ranged from 1.7 to 3.9, and the balancing skew spread with a sigma of 11.5 ps (worst 26.0 ps). The net charge misses ±10 ps at ss_cold and ff_hot, and the pump has not been rebalanced for it.
 
 ## Power by block
 
@@ -213,16 +237,18 @@ These runs used the first detector and pump. A relock run over 4 mismatch sample
 
 ## Crossings
 
-`make crossings` runs the line trim, sampler, floor and pump benches at the four corners of `bench/records/crossings.toml`: slow devices at 1.98 V, fast devices at 1.62 V, and each with the passives of the other end. It has not run to the end on the present cells; the one attempt on commit c2aba2d was stopped to keep the machine free for the sign-off run. An earlier run of the line and sampler benches, on the first detector and pump (2026-12-23, the cells after commit 44b2fc7), gave:
+`make crossings` runs the line trim, sampler, floor and pump benches at the four corners of `bench/records/crossings.toml`: slow devices at 1.98 V, fast devices at 1.62 V, and each with the passives of the other end. Runs of 2026-12-24 through `signoff sim` with the crossing configuration, on the present cells and the benches at trtol 2 (the floor and sampler decks still at trtol 7):
 
-| Corner | Line vctrl at one period | Line intervals | Sampler reads late up to | Sampler reads early from |
-|---|---|---|---|---|
-| ss_cold_1v98 | 0.909 V | 0.881 to 1.109 ns | 75 ps early | 90 ps early |
-| ff_hot_1v62 | 0.594 V | 0.844 to 1.166 ns | 100 ps early | 110 ps early |
-| ss_cold_rc_low | 0.801 V | 0.909 to 1.071 ns | 110 ps early | 125 ps early |
-| ff_hot_rc_high | 0.848 V | 0.891 to 1.128 ns | 75 ps early | 90 ps early |
+| Corner | Line vctrl at one period | Line intervals | Sampler reads late up to | Sampler reads early from | Buffered tap 0 on the floor, 45% and 55% duty | Pump overlap | Pump balancing skew |
+|---|---|---|---|---|---|---|---|
+| ss_cold_1v98 | 0.890 V | 0.915 to 1.071 ns | 75 ps early | 90 ps early | rail to rail | no figure | no figure |
+| ff_hot_1v62 | 0.580 V | 0.806 to 1.204 ns | 100 ps early | 110 ps early | rail to rail | 71.0 ps | +33.7 ps (net charge -57.4 ps) |
+| ss_cold_rc_low | 0.791 V | 0.934 to 1.060 ns | 110 ps early | 125 ps early | rail to rail | 113.9 ps | +10.3 ps (net charge -36.3 ps) |
+| ff_hot_rc_high | 0.828 V | 0.848 to 1.173 ns | 75 ps early | 90 ps early | rail to rail | no figure | no figure |
 
-Both blocks worked at every crossing. ff_hot at 1.62 V puts vctrl at 0.59 V, 0.24 V above the vctrl_low limit.
+- The line, the sampler and the floor work at every crossing. ff_hot at 1.62 V puts vctrl at 0.58 V, 0.23 V above the vctrl_low limit.
+- At ff_hot with 1.62 V the pump balances with tap 8 about 34 ps late, so the loop's static error there may come near the 40 ps that phase_error allows at the locked corners. No loop bench ran at the crossings.
+- Failure: the pump bench gave no figure at ss_cold_1v98 and ff_hot_rc_high. Its starting vctrl is chosen by the supply alone (0.71 V at 1.98 V), but these corners lock near 0.89 and 0.83 V, so tap 8's eleventh edge had not come by the end of the first 93 ns run and the trim stopped. A start that also knows the process, or a first run long enough for a slow line, would mend it; neither is done.
 
 # CPU time
 
@@ -259,9 +285,9 @@ ngspice lowers trtol from its default of 7 to 1 in every deck that holds an XSPI
 
 A code model with no event at all costs the same as the controller, and a plain deck at trtol 1 gives the same count within 0.1%. The bridges' breakpoints, delays and rise times, the dac_bridge's ramp into the kit buffers, the d_cosim step and the 100 ps `.tran` step therefore play no part. The time points are smaller everywhere, not only near events (median step 24 ps against 84 ps), and rejections rise from 12% to 29% of the steps.
 
-## Why the lock and startup benches keep trtol 1
+## trtol on the first detector and pump
 
-The static phase error is sensitive to trtol and is not monotonic in it. We ran the locked bench at tt without mismatch at several values, the lock bench at tt and ss_cold with `set xtrtol`, and took trtol 0.3 as the reference.
+This study was made on the first detector and pump (cells of commit 90a09ff); on the present ones trtol 7 makes the loop ring, and every transient bench now runs at trtol 2 (see "The locked loop rang at the default time-step tolerance" among the design failures). The static phase error is sensitive to trtol and is not monotonic in it. We ran the locked bench at tt without mismatch at several values, the lock bench at tt and ss_cold with `set xtrtol`, and took trtol 0.3 as the reference.
 
 | Locked bench, tt, no mismatch | Phase error | Tap intervals | lock_cycles | Accepted |
 |---|---|---|---|---|
@@ -319,11 +345,13 @@ At tt the largest movement comes in the cycle in flight at the step, whose tap-0
 
 ## Locked and startup benches
 
-The locked bench was not shortened. At ss_cold (16 samples, 810 ns), cutting the waveform at 780 ns moved the phase error of sample 8 by 1.8 ps and of sample 2 by 0.7 ps, and at 750 ns by 4.0 and 2.1 ps, because those samples are still settling from the typical locked voltage at cycle 100. The latest lock cycle there was 49, well inside the run. tap_lock alone would allow about 570 ns, but phase_error_mismatch and tap_interval need the full run at ss_cold.
+On the first detector the locked bench was kept at 100 cycles, because at trtol 7 some samples at ss_cold still moved at cycle 100. At trtol 2 the loop holds still once locked, and the bench runs 85 cycles (690 ns): a sample that locks at cycle 60, the latest that tap_lock allows, still shows its 20 locked cycles, and the phase error and tap intervals are read over the last 20.
 
-The startup bench was not shortened either. The 1 us ramp, RESETB 100 ns after it and 220 cycles after RESETB (a first locked cycle at 200 and its 19 successors) are what the row judges.
+The startup bench ran 220 cycles after RESETB so that a lock at cycle 200 could be seen. It now runs 110 cycles after RESETB (1990 ns in all) and its post script asks for those 110, so a lock later than about cycle 90 reads as no value and fails: the bench is stricter than the row's 200 cycles. The loop locks at cycles 37 to 51 from reset at the five corners (CI run of commit b8ea294), and at cycle 47 at ss_cold on the shorter bench (run of 2026-12-24 through `signoff sim`).
 
-## Estimate for CI
+The supply_step bench drops the supply at 480 ns instead of 560 ns and ends at 600 ns. Every corner locks from the precharged filter by about 380 ns, so the ten cycles before the step are still; at trtol 2 it gave 44.6 ps at tt and 327.5 ps at ss_cold (stretch limit 300 ps), against 45.8 and 319.8 ps at trtol 7 in the CI run of commit b8ea294.
+
+## Estimate for CI on the first circuit
 
 On eight cores the spec group's CPU time is about 5 lock runs of 710 s (826 s before), 5 startup runs of 882 s, 80 locked runs of 114 s, 5 supply_step runs of about 105 s and 5 jitter runs of about 40 s, at the rates of the first table. That is 17,800 CPU-seconds against 18,390 before. Scaled by the idle run (1704 s for the old sum), the spec group takes about 1650 s. The planted fault's single run drops from 749 s to about 640 s, because the faulty loop runs at minimum delay all through and its cost follows the run length (69,711 accepted points in 1840 ns). Tools, `make rtl tables` and `make test` (4 s) took about 1 minute of the old 42. CI then takes about 39 minutes on an idle machine, still above the aim of 35.
 
