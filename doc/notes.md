@@ -233,7 +233,16 @@ In every run LOCK stayed high through the gap, since the controller's clock (buf
 
 The floor deck, where `vctrl` is held at 0 with REF running and the taps are measured from 100 to 200 ns, found buffered tap 0 stuck high at ss_cold with 55% duty, yet the loop here recovered at that corner and duty. Why was not traced; the difference is that here the line has settled through the gap and the pump acts from the first edges on. The rule that S0 pass REF at `vctrl` = 0 in the steady state is still not met at ss_cold (see `floor_s0` in the pending list). The relock runs had no mismatch.
 
-These runs used the first detector and pump. A relock run over 4 mismatch samples at ss_cold was started with the input buffers at twice their present area and stopped unfinished when they changed back. It has not run on the present cells and stays in `signoff/pending`.
+These runs used the first detector and pump. On the present cells, the relock deck at xtrtol 2 over 4 mismatch samples at ss_cold (`signoff sim bench/records/records.toml relock --corner ss_cold --samples 4`, 2026-12-24):
+
+| Sample | First LOCK | vctrl before the gap | vctrl at the gap's end | Slip after REF returns | LOCK low after REF returns | Cycles to LOCK after REF returns | Cycles to LOCK after RESETB | vctrl at the end |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 0.72 us | 0.998 V | 48 nV | 19 ns | 28 ns | 89 | 88 | 0.998 V |
+| 2 | 0.79 us | 1.033 V | 59 nV | 19 ns | 27 ns | 97 | 96 | 1.033 V |
+| 3 | 0.72 us | 1.035 V | 47 nV | 19 ns | 27 ns | 89 | 88 | 1.034 V |
+| 4 | 0.80 us | 1.049 V | 60 nV | 19 ns | 28 ns | 98 | 97 | 1.049 V |
+
+Every sample drops LOCK after the gap, resets, and locks again, and `vctrl` comes back within 1 mV both times.
 
 ## Crossings
 
