@@ -28,28 +28,28 @@ The reference buffer's three inversions and the inverting S0 keep tap 0 in phase
 
 ## Results
 
-The figures come from the CI run of commit b8ea294 on a clean clone with an empty HOME, on 2026-12-24 ("CI run" below). The line, dll_vcdl, is drawn and every bench simulates its extraction; the other blocks are schematics with junction areas and estimated routes.
+The figures come from the CI run of commit c34e861 on a clean clone with an empty HOME, on 2026-12-24 ("CI run" below). Every transient bench runs at trtol 2 with KLU (design notes). The line, dll_vcdl, is drawn and every bench simulates its extraction; the other blocks are schematics with junction areas and estimated routes.
 
 | Row | Limit | Figure | Netlist | Run |
 |---|---|---|---|---|
 | function_tt | 0 errors | 0 (16 codes, LOCK, tap-0 phase) at tt | extracted line | CI run |
 | function | 0 errors at every corner | 0 at every corner | extracted line | CI run |
-| phase_error | at most 40 ps | 3.9 ps at tt, 7.6 at ss_cold, 3.2 at ss_hot, 1.2 at ff_cold, 17.8 at ff_hot | extracted line | CI run |
+| phase_error | at most 40 ps | 4.0 ps at tt, 7.2 at ss_cold, 1.7 at ss_hot, 1.1 at ff_cold, 16.9 at ff_hot | extracted line | CI run |
 | lock_time | at most 200 cycles | 37 to 51 over the corners | extracted line | CI run |
 | vctrl_low, vctrl_high | 0.35 V to VDD - 0.35 V | 0.70 to 1.04 V over the corners | extracted line | CI run |
-| power | at most 0.9 mW | 0.852 mW at tt | extracted line | CI run |
-| startup | at most 200 cycles | 39 at tt, 47 at ss_cold, 37 at ss_hot, 44 at ff_cold, 51 at ff_hot | extracted line | CI run |
-| phase_error_mismatch | at most 60 ps | worst of 16 samples 34.7 ps at tt (signed sigma 11.0), 38.8 at ss_cold (13.6), 38.7 at ss_hot (15.6) | extracted line | CI run |
-| tap_interval | 0.75 to 1.25 ns | 0.869 to 1.138 ns over 16 samples at ss_cold and ss_hot | extracted line | CI run |
-| tap_lock | at most 60 cycles | 2 of 16 samples at ss_cold and 3 of 16 at ss_hot never stay within 40 ps for 20 cycles, and one more at ss_cold locks at cycle 67 | extracted line | CI run |
-| line_tap_interval | 0.75 to 1.25 ns | 0.891 to 1.124 ns over 16 samples at ss_cold and ss_hot (`signoff/vcdl.toml`, SIGNOFF PASS) | extracted line | CI run |
-| pump_overlap (own row) | 40 to 120 ps | 76.4 ps at tt, 116.1 at ss_cold, 109.6 at ss_hot, 57.0 at ff_cold, 53.5 at ff_hot | extracted line | CI run |
-| pump_charge (own row) | within 10 ps | -3.9 ps at tt, +1.7 at ss_hot; -17.0 at ss_cold, +13.9 at ff_cold, -27.5 at ff_hot | extracted line | CI run |
-| pump_charge_sigma (own row) | sigma at most 15 ps | 27.7 ps over 16 samples at tt | extracted line | CI run |
-| arming (own row) | 0 pairing errors | 0 at every corner | extracted line | CI run |
-| supply_step (stretch) | at most 300 ps | 45.8 ps at tt, 319.8 at ss_cold, 126.4 at ss_hot, 120.5 at ff_cold, 179.3 at ff_hot (tap 8 against its REF edge) | extracted line | CI run |
+| power | at most 0.9 mW | 0.853 mW at tt | extracted line | CI run |
+| startup | at most 200 cycles (the bench sees a lock up to about cycle 90) | 39 at tt, 47 at ss_cold, 37 at ss_hot, 44 at ff_cold, 51 at ff_hot | extracted line | CI run |
+| phase_error_mismatch | at most 60 ps | worst of 16 samples 12.9 ps at tt (signed sigma 5.3), 18.7 at ss_cold (5.7), 13.0 at ss_hot (5.9) | extracted line | CI run |
+| tap_interval | 0.75 to 1.25 ns | 0.870 to 1.139 ns over 16 samples at ss_cold and ss_hot | extracted line | CI run |
+| tap_lock | at most 60 cycles | 22 to 34 cycles over 16 samples at ss_cold, 35 to 44 at ss_hot | extracted line | CI run |
+| line_tap_interval | 0.75 to 1.25 ns | 0.890 to 1.124 ns over 16 samples at ss_cold and ss_hot (`signoff/vcdl.toml`, SIGNOFF PASS) | extracted line | CI run |
+| pump_overlap (own row) | 40 to 120 ps | 76.5 ps at tt, 116.3 at ss_cold, 108.4 at ss_hot, 55.1 at ff_cold, 52.8 at ff_hot | extracted line | CI run |
+| pump_charge (own row) | within 10 ps | -9.3 ps at tt, -4.5 at ss_hot, +3.3 at ff_cold; -21.8 at ss_cold, -29.0 at ff_hot (the loop cancels these with +1 to +14 ps of skew, design notes) | extracted line | CI run |
+| pump_charge_sigma (own row) | sigma at most 15 ps | 25.5 ps over 16 samples at tt | extracted line | CI run |
+| arming (own row) | 0 pairing errors | 0 at every corner (arming bench) | extracted line | CI run |
+| supply_step (stretch) | at most 300 ps | 44.6 ps at tt, 327.5 at ss_cold, 131.1 at ss_hot, 98.0 at ff_cold, 182.1 at ff_hot (tap 8 against its REF edge) | extracted line | CI run |
 | jitter (stretch, estimate from .noise) | at most 5 ps | 5.3 to 6.9 ps over the corners | extracted line | CI run |
-| loop gain K (aimed at 0.12 to 0.24) | | 0.18 at tt, 0.11 at ss_cold, 0.20 at ss_hot, 0.13 at ff_cold, 0.16 at ff_hot | extracted line | CI run, lock bench |
+| loop gain K (aimed at 0.12 to 0.24) | | 0.19 at tt, 0.11 at ss_cold, 0.20 at ss_hot, 0.13 at ff_cold, 0.15 at ff_hot | extracted line | CI run, lock bench |
 
 Rows not met stand in `signoff/pending` with their reasons. The linearity, model and controller rows have no bench yet.
 

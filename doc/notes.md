@@ -75,7 +75,7 @@ Each note is a failure met while bringing the circuit up, first at typical and t
 - Cause: the tap edges are slow, so a threshold offset in the first inverter of the input buffer becomes a large time offset. Doubling the pump's device areas left the sigma at 18.9 ps, while doubling the input buffers' areas brought it to 9.8 ps (worst 20.4 ps, every sample locked).
 - Tried: both inverters of the buffer at twice the area, in two fingers, with the same two-finger inverter drawn as the tap dummy on taps 1 to 7. The heavier taps raised the locked vctrl from about 0.80 to 0.89 V at tt and to 1.19 V at ss_cold, and the power deck at tt read 1.17 mW (line 735 uW, detector 273 uW) against the 0.9 mW limit: more stage current at the higher vctrl, and more crossover current in the dummies and buffers, whose inputs are the slow taps.
 - Status: not taken. The buffers stay at the smaller size, and the spread stays as measured in CI. A buffer that resolves a slow edge with less offset and without crossover current (a longer-L first stage with more gain after it) is the next thing to try.
-- Measured again at trtol 2 (runs of 2026-12-24 through `signoff sim`, 16 samples each, the buffers at the smaller size): signed sigma 5.4 ps at ss_cold and 5.9 ps at ss_hot, worst 18.7 ps, every sample locked by cycle 44. The spreads above were read at trtol 7 (see "The locked loop rang at the default time-step tolerance").
+- Measured again at trtol 2 (CI run of commit c34e861, 16 samples each, the buffers at the smaller size): signed sigma 5.3 ps at tt, 5.7 ps at ss_cold and 5.9 ps at ss_hot, worst 18.7 ps, every sample at ss locked by cycle 44. The spreads above were read at trtol 7 (see "The locked loop rang at the default time-step tolerance").
 
 ## Floor left the controller without a clock
 
@@ -127,6 +127,7 @@ Each note is a failure met while bringing the circuit up, first at typical and t
 | trtol 1, `bypass=1` | +3.6 ps | -4.9 to +12.7 ps | | | 327 s |
 
 - At trtol 1 the locked bench also gave +3.4 ps at ss_hot and +17.6 ps at ff_hot, and at trtol 2 +17.0 ps at ff_hot, against the lock bench's +3.2 and +17.8 ps (CI run of commit b8ea294). The times are wall-clock with four to eight runs sharing the machine; the trtol 2 runs with and without KLU ran side by side.
+- In the CI run of commit c34e861 the 16 samples' static errors had a mean of +1.1 ps at tt, +3.4 ps at ss_cold and -3.1 ps at ss_hot, with signed sigmas of 5.3 to 5.9 ps and a worst of 18.7 ps, and every sample at ss locked by cycle 44, so tap_lock is met.
 - Every figure above this note that comes from the locked bench, the pump bench or the supply_step bench was read at trtol 7 and carries this error, the spreads of the detector and input-buffer notes among them.
 
 # Recorded runs
@@ -263,8 +264,19 @@ Every sample drops LOCK after the gap, resets, and locks again, and `vctrl` come
 
 ## CI time
 
-The clean-clone CI run of commit b8ea294 (2026-12-24, empty HOME, an otherwise idle 8-core machine) took 4047 s (67 minutes) in all: about 1 minute for tools, `make rtl tables layout` and `make test`, 3514 s for the spec group of `signoff/dll.toml`, 278 s for its planted fault and about 3 minutes for `signoff/vcdl.toml` (its spec group 160 s). That is far above the 35 minutes aimed at and leaves little margin against CI's hard limit of 120 minutes on a busy machine. The lock benches at the slow corners, at trtol 1 because of the controller's XSPICE instances, took about 21 minutes before the locked runs could fill the cores. The pump bench added 21 runs of two to four trims each, and the heavier detector and tap loads lengthened every run. Shortening the pump bench's mismatch run and restoring trtol 7 in the controller's benches are the next steps.
+The clean-clone CI run of commit c34e861 (2026-12-24, empty HOME, an otherwise idle 8-core machine) took 2241 s (37 minutes) in all: 2002 s for the spec group of `signoff/dll.toml`, 10 s for its planted fault (the arming bench at five corners), 142 s for the spec group of `signoff/vcdl.toml`, and the rest for tools, `make rtl tables layout`, `make test`, DRC, extraction and LVS. That is 2 minutes above the 35 aimed at. The single-thread runs of the spec group, read from the run folders (wall-clock, eight at once):
 
+| Bench | Runs | Each | Sum |
+|---|---|---|---|
+| lock (1840 ns, xtrtol 2) | 5 | 465 to 690 s | 2623 s |
+| startup (1990 ns, xtrtol 2) | 5 | 355 to 484 s | 2034 s |
+| locked (690 ns, trtol 2) | 48 | 133 to 231 s | 8241 s |
+| pump (three to five runs of up to 124 ns) | 21 | 57 to 106 s | 1775 s |
+| supply_step (600 ns) | 5 | 118 to 179 s | 698 s |
+| jitter | 5 | 36 to 53 s | 230 s |
+| arming (76 ns) | 5 | 8 to 9 s | 41 s |
+
+The locked runs are half of it. The CI run of commit b8ea294 took 4047 s (67 minutes): the benches then ran at trtol 7 or 1 with Sparse, the locked bench ran 100 cycles and the startup bench 220, the pump bench held the step to 20 ps and checked the arming in every sample, and the planted fault reran the pump bench (278 s).
 
 The first times below are wall-clock times of single-thread ngspice runs in the sign-off run of commit 6285ada on a clean clone (2026-12-23), with eight runs at once on eight cores, read from the run folders.
 
