@@ -10,6 +10,7 @@ vhalf half 0 {vdd/2}
 * ss_hot, 0.71 V at both ff corners.
 bvc vc 0 v = ({vdd} < 1.7 ? (temper < 30 ? 1.05 : 0.93) : ({vdd} < 1.9 ? 0.80 : 0.71))
 
+.include $ROOT/bench/tap_load.spice
 .include $ROOT/bench/pump_blocks.spice
 
 * EDGES AT MINIMUM DELAY

@@ -42,11 +42,7 @@ xpfd tap0 tap8 0 up_b dn slip ref_buf fb_buf clk_ctrl VDD 0 dll_pfd
 * TAP LOADS
 * one phase latch with its clock tied low, the 50 fF bus and the estimated
 * route to them outside the line
-.subckt line_tapload tap VDD VSS
-xlatch tap VSS q qb VDD VSS dll_latch
-xbus   tap VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-cwire  tap VSS 6f
-.ends line_tapload
+.include {root}/bench/tap_load.spice
 {loads}
 
 .save {saves}
@@ -103,7 +99,7 @@ def main():
     work = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     vh = vdd / 2
-    loads = "\n".join(f"xload{k} tap{k} VDD 0 line_tapload" for k in range(9))
+    loads = "\n".join(f"xload{k} tap{k} VDD 0 tap_load" for k in range(9))
     saves = " ".join(f"v(tap{k})" for k in range(9))
     report = "\n".join(f'echo "EDGE {k} $&t{k}"' for k in range(9))
     deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],

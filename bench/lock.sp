@@ -62,8 +62,9 @@ xcode2_load CODE2 0 0 VDD VDD code2_in sky130_fd_sc_hd__inv_1
 * ngspice drops trtol from 7 to 1 in any deck with an XSPICE instance, and
 * only xtrtol sets it. At 2, as in the benches without the controller, the
 * static phase error stayed within 0.5 ps of trtol 1 at tt and ss_cold, the
-* lock cycle and power did not move, and the run took a quarter less time
-* (design notes). KLU gives the same figures as Sparse in less time.
+* lock cycle did not move, power moved by 1 uW, K moved from 0.179 to 0.191
+* at tt and not at ss_cold, and the run took a quarter less time (design
+* notes). KLU gives the same figures as Sparse in less time.
 .options klu
 .tran 100p 1840n
 

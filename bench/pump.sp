@@ -12,6 +12,7 @@ vhalf half 0 {vdd/2}
 .param dv = 0
 bvc vc 0 v = ({vdd} < 1.7 ? (temper < 30 ? 1.05 : 0.93) : ({vdd} < 1.9 ? 0.80 : 0.71)) + dv
 
+.include $ROOT/bench/tap_load.spice
 .include $ROOT/bench/pump_blocks.spice
 
 * LOCKED TAPS
@@ -59,10 +60,6 @@ set num_threads=1
 * since each run starts a plot of its own.
 let vh = 0
 let pair = 0
-let k = 0
-let window_skew = 0
-let found = 0
-let charge = 0
 let skew_a = 0
 let charge_a = 0
 let found_a = 0

@@ -2,39 +2,21 @@
 * the detector and pump with the loads they have in dll_core.
 
 * LINE WITH ITS TAP LOADS
-* The reference buffer and the line as in dll_core, every tap loaded with a
-* latch input, 50 fF of bus and its route.
+* The reference buffer and the line as in dll_core, every tap loaded as in
+* dll_core (tap_load, from bench/tap_load.spice, which the deck includes).
 .subckt pump_line ref vc tap0 tap4 tap8 vbp vbn VDD VSS
 xrefbuf ref clkin VDD VSS dll_refbuf
 cw_clkin clkin VSS 4f
 xline clkin vc tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vbp vbn VDD VSS dll_vcdl
-xlatch0 tap0 VSS q0 qb0 VDD VSS dll_latch
-xbus0 tap0 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-cw_tap0 tap0 VSS 6f
-xlatch1 tap1 VSS q1 qb1 VDD VSS dll_latch
-xbus1 tap1 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-cw_tap1 tap1 VSS 6f
-xlatch2 tap2 VSS q2 qb2 VDD VSS dll_latch
-xbus2 tap2 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-cw_tap2 tap2 VSS 6f
-xlatch3 tap3 VSS q3 qb3 VDD VSS dll_latch
-xbus3 tap3 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-cw_tap3 tap3 VSS 6f
-xlatch4 tap4 VSS q4 qb4 VDD VSS dll_latch
-xbus4 tap4 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-cw_tap4 tap4 VSS 6f
-xlatch5 tap5 VSS q5 qb5 VDD VSS dll_latch
-xbus5 tap5 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-cw_tap5 tap5 VSS 6f
-xlatch6 tap6 VSS q6 qb6 VDD VSS dll_latch
-xbus6 tap6 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-cw_tap6 tap6 VSS 6f
-xlatch7 tap7 VSS q7 qb7 VDD VSS dll_latch
-xbus7 tap7 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-cw_tap7 tap7 VSS 6f
-xlatch8 tap8 VSS q8 qb8 VDD VSS dll_latch
-xbus8 tap8 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-cw_tap8 tap8 VSS 6f
+xload0 tap0 VDD VSS tap_load
+xload1 tap1 VDD VSS tap_load
+xload2 tap2 VDD VSS tap_load
+xload3 tap3 VDD VSS tap_load
+xload4 tap4 VDD VSS tap_load
+xload5 tap5 VDD VSS tap_load
+xload6 tap6 VDD VSS tap_load
+xload7 tap7 VDD VSS tap_load
+xload8 tap8 VDD VSS tap_load
 .ends pump_line
 
 * DETECTOR AND PUMP

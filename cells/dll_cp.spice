@@ -11,9 +11,9 @@ xncopy pdiode vbn  VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=1 ad=0.61 as=0.61 pd=
 * UP SOURCE
 * The diode sits under an always-on copy of the UP switch, so diode and
 * source see the same drop above them. Twice these areas left the static
-* error's spread unchanged (locked bench, 16 samples at tt), so the pump is
-* not what sets it. L = 0.5 um keeps the tail charge small against the
-* pulse. The MIM pair holds pdiode against the kick of each switch edge.
+* error's spread unchanged (locked bench, 16 samples at tt), but that bench
+* then ran at trtol 7, which made the loop ring, and it was not rerun at
+* trtol 2. L = 0.5 um keeps the tail charge small against the pulse. The MIM pair holds pdiode against the kick of each switch edge.
 xpdsw  pds    VSS    VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xpdio  pdiode pdiode pds VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcpd1  pdiode VDD sky130_fd_pr__cap_mim_m3_1 w=11 l=11

@@ -370,7 +370,7 @@ On the first detector the locked bench was kept at 100 cycles, because at trtol 
 
 The startup bench ran 220 cycles after RESETB so that a lock at cycle 200 could be seen. It now runs 110 cycles after RESETB (1990 ns in all) and its post script asks for those 110, so a lock later than about cycle 90 reads as no value and fails: the bench is stricter than the row's 200 cycles. The loop locks at cycles 37 to 51 from reset at the five corners (CI run of commit b8ea294), and at cycle 47 at ss_cold on the shorter bench (run of 2026-12-24 through `signoff sim`).
 
-The supply_step bench drops the supply at 480 ns instead of 560 ns and ends at 600 ns. Every corner locks from the precharged filter by about 380 ns, so the ten cycles before the step are still; at trtol 2 it gave 44.6 ps at tt and 327.5 ps at ss_cold (stretch limit 300 ps), against 45.8 and 319.8 ps at trtol 7 in the CI run of commit b8ea294.
+The supply_step bench drops the supply at 480 ns instead of 560 ns and ends at 600 ns. Every corner locks from the precharged filter by about 380 ns, and in the CI run of commit e45bff4 tap 8's error moved by at most 6 ps over the ten cycles before the step, against shifts of 45 to 327 ps after it; at trtol 2 it gave 44.6 ps at tt and 327.5 ps at ss_cold (stretch limit 300 ps), against 45.8 and 319.8 ps at trtol 7 in the CI run of commit b8ea294.
 
 ## Estimate for CI on the first circuit
 
