@@ -264,7 +264,7 @@ Every sample drops LOCK after the gap, resets, and locks again, and `vctrl` come
 
 ## CI time
 
-The clean-clone CI run of commit c34e861 (2026-12-24, empty HOME, an otherwise idle 8-core machine) took 2241 s (37 minutes) in all: 2002 s for the spec group of `signoff/dll.toml`, 10 s for its planted fault (the arming bench at five corners), 142 s for the spec group of `signoff/vcdl.toml`, and the rest for tools, `make rtl tables layout`, `make test`, DRC, extraction and LVS. That is 2 minutes above the 35 aimed at. The single-thread runs of the spec group, read from the run folders (wall-clock, eight at once):
+The clean-clone CI run of commit 7be8b0f (2026-12-24, empty HOME, no other work of ours on the 8-core machine) took 2904 s (48 minutes): spec group 2609 s, planted fault 17 s, vcdl spec group 206 s, with the same figures as the runs before it. Its runs took longer than the same benches did in the run of commit e45bff4 (2004 s, 33 minutes), which differs only in comments and in the tap-load include; the cause was not traced and may be other load on the machine. The clean-clone CI run of commit c34e861 (2026-12-24, empty HOME, an otherwise idle 8-core machine) took 2241 s (37 minutes) in all: 2002 s for the spec group of `signoff/dll.toml`, 10 s for its planted fault (the arming bench at five corners), 142 s for the spec group of `signoff/vcdl.toml`, and the rest for tools, `make rtl tables layout`, `make test`, DRC, extraction and LVS. That is 2 minutes above the 35 aimed at. The single-thread runs of the spec group, read from the run folders (wall-clock, eight at once):
 
 | Bench | Runs | Each | Sum |
 |---|---|---|---|
