@@ -4,6 +4,7 @@ CONFIG := signoff/dll.toml
 
 RTL := rtl/dll_lock_ctrl.sv rtl/dll_lock_ctrl_cosim.sv
 VVP := build/rtl/dll_lock_ctrl.vvp
+GDS := build/layout/dll_vcdl.gds
 
 .PHONY: all deps rtl tables test lock layout signoff pending records crossings clean
 
@@ -26,19 +27,23 @@ tables:
 	$(PYTHON) sizing/stage.py
 
 # LAYOUT OF THE DELAY LINE
-layout: deps
-	$(PYTHON) layout/dll_vcdl.py --out build/layout/dll_vcdl.gds
+# Every bench simulates the drawn line's extraction, so every target that
+# runs signoff depends on the GDS.
+layout: $(GDS)
+
+$(GDS): layout/dll_vcdl.py | deps
+	$(PYTHON) layout/dll_vcdl.py --out $@
 
 # TESTS
 test: deps rtl
 	$(PYTHON) -m pytest -q tests
 
 # MAIN JOB, THE LOCK BENCH AT TYPICAL
-lock: deps rtl
+lock: deps rtl $(GDS)
 	$(SIGNOFF) sim $(CONFIG) lock --corner tt
 
 # SIGN-OFF
-signoff: rtl
+signoff: deps rtl $(GDS)
 	$(SIGNOFF) run $(CONFIG)
 
 pending:
@@ -50,7 +55,7 @@ RECORDS := bench/records/records.toml
 bench/records/lock_duty45.sp bench/records/lock_duty55.sp bench/records/lock_slip_set.sp bench/records/relock_duty55.sp: bench/lock.sp bench/records/relock.sp bench/records/make_variants.py
 	$(PYTHON) bench/records/make_variants.py
 
-records: rtl bench/records/lock_duty45.sp bench/records/relock_duty55.sp
+records: deps rtl $(GDS) bench/records/lock_duty45.sp bench/records/relock_duty55.sp
 	mkdir -p build/records
 	for corner in tt ss_cold; do \
 	  $(SIGNOFF) sim $(RECORDS) sampler --corner $$corner --out build/records/sampler_$$corner | tee build/records/sampler_$$corner.txt; done
@@ -63,12 +68,14 @@ records: rtl bench/records/lock_duty45.sp bench/records/relock_duty55.sp
 	  $(SIGNOFF) sim $(RECORDS) relock_duty55 --corner $$corner --out build/records/relock55_$$corner | tee build/records/relock55_$$corner.txt; done
 	for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
 	  $(SIGNOFF) sim $(RECORDS) floor --corner $$corner --out build/records/floor_$$corner | tee build/records/floor_$$corner.txt; done
+	for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
+	  $(SIGNOFF) sim $(RECORDS) ctrl_inputs --corner $$corner --out build/records/ctrl_inputs_$$corner | tee build/records/ctrl_inputs_$$corner.txt; done
 
 # CROSSINGS OF THE SPECIFICATION'S RANGES, OUTSIDE CI
 CROSSINGS := bench/records/crossings.toml
 CROSSING_CORNERS := ss_cold_1v98 ff_hot_1v62 ss_cold_rc_low ff_hot_rc_high
 
-crossings: layout
+crossings: deps rtl $(GDS)
 	mkdir -p build/crossings
 	for corner in $(CROSSING_CORNERS); do \
 	  $(SIGNOFF) sim $(CROSSINGS) line sampler floor pump --corner $$corner --samples 0 --out build/crossings/$$corner | tee build/crossings/$$corner.txt; done
