@@ -42,6 +42,7 @@ xcp_dn VDD VDD vbp vbn vc_dn VDD 0 dll_cp
 vdn vc_dn vc 0
 
 .save v(vq) v(vc) v(half) v(tap0) v(tap8) v(up_b) v(dn) i(vup) i(vdn)
++ v(xaligned.ref_buf) v(xaligned.fb_buf)
 
 * TIME STEP
 * At trtol 7 the net charge moved by 5 to 9 ps against trtol 2, even with
@@ -66,6 +67,8 @@ let found_a = 0
 let skew_b = 0
 let charge_b = 0
 let found_b = 0
+let path_a = 0
+let found_path_a = 0
 let idn_a = 0
 let vctrl_v = 0
 let tap_skew_ps = 0
@@ -146,17 +149,30 @@ let pair = 0
 while pair < 2
   let window_skew = 0
   let found = 0
+  let window_path = 0
+  let found_path = 0
   let k = 11
   while k <= 14
     let ta = -1
     let tb = -1
+    let ra = -1
+    let rb = -1
     let k8 = k - 1
     meas tran ta when v(tap0)=$&vh rise=$&k
     meas tran tb when v(tap8)=$&vh rise=$&k8
+    meas tran ra when v(xaligned.ref_buf)=$&vh rise=$&k
+    meas tran rb when v(xaligned.fb_buf)=$&vh rise=$&k8
     if ta gt 0
       if tb gt 0
         let window_skew = window_skew + (tb - ta)/4
         let found = found + 1
+        * input paths: fb_buf's delay from tap 8 less ref_buf's from tap 0
+        if ra gt ta
+          if rb gt tb
+            let window_path = window_path + ((rb - tb) - (ra - ta))/4
+            let found_path = found_path + 1
+          end
+        end
       end
     end
     let k = k + 1
@@ -168,6 +184,8 @@ while pair < 2
     let skew_a = window_skew
     let charge_a = charge
     let found_a = found
+    let path_a = window_path
+    let found_path_a = found_path
     * SECOND RUN, TAP 8 ABOUT 10 PS LATER
     * The pump's charge moves by several ps for each ps of skew near
     * alignment, because the DN pulse is short and shrinks as tap 8 comes
@@ -195,11 +213,20 @@ let charge_slope = (charge_b - charge_a)/(skew_b - skew_a)
 let net_charge_ps = (charge_a - charge_slope*skew_a)*1e12
 let balance_skew_ps = (skew_a - charge_a/charge_slope)*1e12
 
-* Without all eight edge pairs, or with the two runs less than 4 ps apart,
-* there is no charge figure.
-let measured = (found_a eq 4) and (found_b eq 4) and (abs(run_apart_ps) gt 4)
+* INPUT PATHS
+* The detector compares the buffered taps. input_path_ps is how much later
+* fb_buf follows tap 8 than ref_buf follows tap 0 (the two taps' edge shapes
+* and loads), and pump_skew_ps is the buffered skew at which the charge is
+* zero, the share of the detector's flip-flops and the pump. The loop's
+* static error is pump_skew_ps less input_path_ps, less what the loop adds.
+let input_path_ps = path_a*1e12
+let pump_skew_ps = balance_skew_ps + input_path_ps
+
+* Without all eight edge pairs and the aligned run's buffered edges, or with
+* the two runs less than 4 ps apart, there is no charge figure.
+let measured = (found_a eq 4) and (found_b eq 4) and (abs(run_apart_ps) gt 4) and (found_path_a eq 4)
 if measured
-  print vctrl_v tap_skew_ps window_skew_ps run_apart_ps charge_slope overlap_ps dn_width_ps net_charge_ps balance_skew_ps up_ua dn_ua mismatch_pct
+  print vctrl_v tap_skew_ps window_skew_ps run_apart_ps charge_slope overlap_ps dn_width_ps net_charge_ps balance_skew_ps input_path_ps pump_skew_ps up_ua dn_ua mismatch_pct
 else
   print vctrl_v tap_skew_ps overlap_ps dn_width_ps up_ua dn_ua mismatch_pct
 end
