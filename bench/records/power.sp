@@ -63,6 +63,8 @@ xbus7 TAP7 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xbus8 TAP8 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 .save v(vdd_ref) v(vctrl) i(vref_dd) i(vline_dd) i(vpfd_dd) i(vcp_dd) i(vflt_dd) i(vsmp_dd) i(vlat_dd) i(vbench)
+* trtol 2 and KLU, as in the loop benches (design notes)
+.options trtol=2 klu
 .tran 100p 660n
 
 .control
