@@ -33,6 +33,44 @@ module dll_lock_ctrl (
 
   assign rst_n = reset_sync[1];
 
+  // LATE CAPTURE
+  // late changes just after ref_buf rises, close to the clock's own arrival,
+  // so it is taken on the falling edge and handed to the counters on the
+  // next rising edge. Until arming it reads as late, which counts for
+  // nothing before an early.
+  logic late_fall;
+  logic late_q;
+
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n)
+      late_fall <= 1'b1;
+    else if (!arm_req)
+      late_fall <= 1'b1;
+    else
+      late_fall <= late;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      late_q <= 1'b1;
+    else
+      late_q <= late_fall;
+
+  // SLIP SYNCHRONISER
+  // Both stages are held clear while arm_req is low, as the detector's own
+  // slip flip-flops are, so a restart never acts on an old slip.
+  logic [1:0] slip_sync;
+  logic       slip_q;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      slip_sync <= 2'b00;
+    else if (!arm_req)
+      slip_sync <= 2'b00;
+    else
+      slip_sync <= {slip_sync[0], slip};
+
+  assign slip_q = slip_sync[1];
+
   // DECISION COUNTERS
   // The hold interval and the acquisition timeout never overlap, so they
   // share one timer. The run counter is zero until an early decision has
@@ -48,39 +86,37 @@ module dll_lock_ctrl (
   always_comb begin
     hold_done   = timer == TIMER_W'(HOLD_CYCLES - 1);
     timed_out   = timer == TIMER_W'(TIMEOUT_CYCLES - 1);
-    lock_seen   = late && run == RUN_W'(LOCK_LATES);
-    unlock_seen = !late && earlies == EARLY_W'(UNLOCK_EARLIES - 1);
+    lock_seen   = late_q && run == RUN_W'(LOCK_LATES);
+    unlock_seen = !late_q && earlies == EARLY_W'(UNLOCK_EARLIES - 1);
   end
 
   // SEQUENCER
+  // vctrl_rst is the complement of arm_req, so the two can never disagree.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      vctrl_rst <= 1'b1;
-      arm_req   <= 1'b0;
-      lock      <= 1'b0;
-      timer     <= '0;
-      run       <= '0;
-      earlies   <= '0;
+      arm_req <= 1'b0;
+      lock    <= 1'b0;
+      timer   <= '0;
+      run     <= '0;
+      earlies <= '0;
     end else if (!arm_req) begin
       // hold vctrl at minimum delay
       if (hold_done) begin
-        vctrl_rst <= 1'b0;
-        arm_req   <= 1'b1;
-        timer     <= '0;
+        arm_req <= 1'b1;
+        timer   <= '0;
       end else begin
         timer <= timer + 1'b1;
       end
-    end else if (slip || (!lock && timed_out && !lock_seen)) begin
+    end else if (slip_q || (!lock && timed_out && !lock_seen)) begin
       // restart
-      vctrl_rst <= 1'b1;
-      arm_req   <= 1'b0;
-      lock      <= 1'b0;
-      timer     <= '0;
-      run       <= '0;
-      earlies   <= '0;
+      arm_req <= 1'b0;
+      lock    <= 1'b0;
+      timer   <= '0;
+      run     <= '0;
+      earlies <= '0;
     end else if (lock) begin
       // tracking
-      if (late) begin
+      if (late_q) begin
         earlies <= '0;
       end else if (unlock_seen) begin
         lock    <= 1'b0;
@@ -92,7 +128,7 @@ module dll_lock_ctrl (
     end else begin
       // acquisition
       timer <= timer + 1'b1;
-      if (!late) begin
+      if (!late_q) begin
         run <= RUN_W'(1);
       end else if (lock_seen) begin
         lock  <= 1'b1;
@@ -102,5 +138,7 @@ module dll_lock_ctrl (
       end
     end
   end
+
+  assign vctrl_rst = !arm_req;
 
 endmodule

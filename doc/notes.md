@@ -130,6 +130,42 @@ Each note is a failure met while bringing the circuit up, first at typical and t
 - In the CI run of commit c34e861 the 16 samples' static errors had a mean of +1.1 ps at tt, +3.4 ps at ss_cold and -3.1 ps at ss_hot, with signed sigmas of 5.3 to 5.9 ps and a worst of 18.7 ps, and every sample at ss locked by cycle 44, so tap_lock is met.
 - Every figure above this note that comes from the locked bench, the pump bench or the supply_step bench was read at trtol 7 and carries this error, the spreads of the detector and input-buffer notes among them.
 
+## The line trim measured an unsettled line
+
+- Seen while building the linearity bench: the line trim of `signoff/vcdl.toml` settled at 0.730 V at tt, while the lock bench locks at 0.800 V. From its operating point the line took REF's second edge through a bias that had not settled. Each stage's first edges kick vbp and vbn by 10 to 20 mV, which the bias diodes take some 25 ns to recover, and at 0.73 V that traversal read 8.00 ns against 9.03 ns after 120 ns. Normalised tap intervals were up to 56 ps off.
+- Fix: the trim (bench/line.py, shared by the line and linearity benches) holds vbp and vbn at their operating point while every stage makes its first two edges, then through 4 kOhm for one more period, lets go, and times REF's fourth traversal, in secant steps. A 120 ns check run put those intervals within 2.2 ps of the settled line's. The trim now lands at 0.801 V at tt, and line_tap_interval over 16 samples reads 0.928 to 1.075 ns at ss_cold and 0.873 to 1.134 ns at ss_hot (runs of 2026-12-24 through `signoff sim`), against 0.890 to 1.124 ns on the unsettled line in the CI run of commit c34e861.
+
+## Latch offsets set the fine code's spread
+
+- Seen in the linearity bench over 16 samples at ss_cold: worst DNL +0.281 LSB against the specification's 0.3. The sampling offsets of the four rising-front latches spread from 0.25 to 0.46 ns in one sample, while the falling fronts stayed within 0.51 to 0.55 ns.
+- Cause: the input inverter's nfet at 0.5/0.15. In DC runs of 60 copies with mismatch its trip spreads with a sigma of 21 mV at tt, ss_cold and ff_hot, and the taps' slow edges turn that into tens of ps. At L = 0.15 um the kit's mismatch is far above the 1/sqrt(WL) scaling: 1/0.15 still gives 10 mV, 1/0.2 gives 7 mV.
+- First try: the review's 2/0.3 over 0.5/0.3 put the trip 120 to 165 mV low (DC runs of 60 copies at tt, ss_cold and ff_hot), the odd and even codes parted, and DNL reached -0.50 to +0.48 LSB over 4 samples at ss_cold.
+- Second try: 2.5/0.15 over 1/0.3 cut the random spread (even offsets 0.30 to 0.37 ns) but lowered the trip by 32 mV at ss_cold, so the rising and falling fronts parted by a systematic 170 ps and the nominal DNL at ss_cold doubled to +-0.16 LSB. Worst of 16 samples 0.227 LSB.
+- Fix: 3/0.15 over 1/0.2 holds the trip within 12, 21, 24 and 1 mV of the old one at tt, ss_cold, ss_hot and ff_hot, with a sigma of 7 mV. Worst DNL of 16 samples 0.225 LSB at ss_cold and 0.117 LSB at ff_hot (runs of 2026-12-24 through `signoff sim` on a scratch copy). The old trip tracked the line's own odd and even imbalance over the corners, which a wide nfet at short length does not, so a systematic +-0.14 LSB remains at ss_cold.
+- Cost: the power deck at tt reads 874.7 uW for the core against 849.3 uW with the old inverter (nine latches 89.4 against 74.1 uW, line 470.3 against 461.0 uW). A narrower pair, 1.5/0.15 over 0.5/0.2 (DC trip sigma 14 mV), drew 846.0 uW but missed the row, with a worst DNL of 0.302 LSB over 16 samples at ss_cold (runs of 2026-12-24 through `signoff sim` on scratch copies).
+
+## Code density missed a wrong join
+
+- Seen in the linearity bench's tests: with the old split (count for codes 0 to 3) DNL from a code histogram stayed small. The join error repeats every period, so each joined bin gains exactly what its neighbour loses.
+- Fix: DNL and INL come from the transitions. The stops are taken in time order, each transition lies halfway between the last stop below a value and the first at or above it, and DNL is the spacing of successive transitions less 1 LSB. With transitions the old split reads +-0.45 LSB at 55% duty and 1 ns of count delay. At 50% duty and 1 ns the old split still joins right at the corners without mismatch, so the 10 ps sweep at 45% and 55% duty (code_join) is what catches it there.
+
+## Replayed taps made every point a time step
+
+- Seen in the latch runs: PWL sources replaying the traced taps cost 4,200 time points per 15 ns run, because every traced point is a breakpoint.
+- Fix: behavioural tables of the traced edges, shifted by DC sources between runs of one ngspice session, at a 50 ps step limit: 740 points, with offsets within 2 ps of those at a 10 ps step. Each latch is also clocked to its tap's old level before each test, because the level that the slave held moved the back-edge offsets by about 10 ps at tt.
+
+## A static delay table missed the lock cycle
+
+- Seen in the model's first lock runs: the model converged without overshoot, while the transistor loop overshoots by about 250 ps at tt and 900 ps at ff on its way in, and that overshoot sets the lock cycle.
+- Cause: the line's bias lags vctrl. A 20 mV vctrl step at tt settles vbp with about 14.5 ns and vbn with about 12 ns.
+- Fix: the model carries both lags, from the small-signal poles of a bias deck, scaled by one factor so that a held and a falling line ramp agree. Rising stage edges and S0 follow vbp, falling edges and the pump follow vbn. A quick up-ramp after the line had lost pulses left the table 2 to 3% short near lock, so the ramp runs down with holds, drops samples once a pulse at any tap is narrower than 3 ns, and is anchored at the locking vctrl by the pump's first run (it was 150 to 400 ps off there before).
+
+## Falling-edge capture of late left 0.14 ns at the slow corner
+
+- Seen in the stock flow (ss at 1.60 V and 100 C, 5% derate, 0.4 ns charged to each half-cycle path for 45 to 55% duty): worst setup slack 0.140 ns with late taken on the falling edge straight into the counters.
+- Cause: the path from the capture flip-flop through the run counter's next-state logic had half a period.
+- Fix: a rising-edge stage after the capture. Worst setup slack 1.794 ns at ss, worst hold slack 0.210 ns at ff. Decisions act one cycle later: in the lock bench at tt LOCK rose at 636.2 ns against 628.2 ns, every other figure unchanged.
+
 # Recorded runs
 
 These runs stand outside CI. `make records` runs them through `signoff sim` on the configuration `bench/records/records.toml`, which adds their benches to the project's own, and `make crossings` runs the blocks' shortest benches at the crossing corners of `bench/records/crossings.toml`. Each section names its runs and the cells they used. The decks with the controller (the duty, slip-set and relock decks) now run at xtrtol 2 with KLU like the lock bench, but the figures below from them were read at trtol 1 unless a section says otherwise. The floor, sampler and power decks, which have no loop, still run at trtol 7.
@@ -160,19 +196,19 @@ The static errors in the last column come from the CI run of commit b8ea294 (loc
 
 ## Power by block
 
-The power deck (`power`) locks dll_core at tt from the typical locked voltage and reads each block's supply current over 32 locked cycles. Run of 2026-12-24 through `signoff sim` on commit 870f822, extracted line:
+The power deck (`power`) locks dll_core at tt from the typical locked voltage and reads each block's supply current over 32 locked cycles. Runs of 2026-12-24 through `signoff sim` at trtol 2 with KLU, extracted line, before and after the phase latch's input inverter went to 3/0.15 over 1/0.2:
 
-| Block | Power |
-|---|---|
-| Reference buffer | 22.1 uW |
-| Line with its bias and tap dummies | 461.0 uW |
-| Detector with its input buffers | 229.7 uW |
-| Charge pump | 35.7 uW |
-| Sampler | 24.4 uW |
-| Nine phase latches | 74.2 uW |
-| Core | 847.1 uW |
+| Block | Latch inverter 2/0.15 over 0.5/0.15 | 3/0.15 over 1/0.2 (present) |
+|---|---|---|
+| Reference buffer | 22.0 uW | 22.0 uW |
+| Line with its bias and tap dummies | 461.0 uW | 470.3 uW |
+| Detector with its input buffers | 231.8 uW | 231.8 uW |
+| Charge pump | 37.3 uW | 38.1 uW |
+| Sampler | 23.2 uW | 23.2 uW |
+| Nine phase latches | 74.1 uW | 89.4 uW |
+| Core | 849.3 uW | 874.7 uW |
 
-The bench's own loads drew 4.4 uW more. With the tap dummies as inverters (commit c2aba2d) the same deck read 954.4 uW, the line alone 564.2 uW, and with the input buffers and dummies at twice that area 1171.2 uW. The detector drew 140 uW in its first design (AOI reset, input buffers at L = 0.5 um) and draws about 90 uW more now. Its flip-flop outputs and pulse drivers are larger and its input buffers have a short-L PMOS; the share of each was not measured.
+The bench's own loads drew 4.0 uW more. The same deck at trtol 7 on commit 870f822 read 847.1 uW. With the tap dummies as inverters (commit c2aba2d) it read 954.4 uW, the line alone 564.2 uW, and with the input buffers and dummies at twice that area 1171.2 uW. The detector drew 140 uW in its first design (AOI reset, input buffers at L = 0.5 um) and draws about 90 uW more now. Its flip-flop outputs and pulse drivers are larger and its input buffers have a short-L PMOS; the share of each was not measured.
 
 ## Loop gain
 
@@ -244,6 +280,29 @@ These runs used the first detector and pump. On the present cells, the relock de
 | 4 | 0.80 us | 1.049 V | 60 nV | 19 ns | 28 ns | 98 | 97 | 1.049 V |
 
 Every sample drops LOCK after the gap, resets, and locks again, and `vctrl` comes back within 1 mV both times.
+
+The controller now takes `late` on its clock's falling edge and `slip` through two flip-flops, and derives `vctrl_rst` from `arm_req`. The relock deck on that controller without mismatch (`signoff sim bench/records/records.toml relock --corner C --samples 0`, 2026-12-24, on the cells of commit a8c97f5 with the present phase latch not yet in):
+
+| Corner | First LOCK | vctrl before the gap | vctrl at the gap's end | Slip after REF returns | LOCK low after REF returns | Cycles to LOCK after REF returns | Cycles to LOCK after RESETB | vctrl at the end |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.64 us | 0.790 V | 0.3 uV | 18 ns | 43 ns | 80 | 77 | 0.790 V |
+| ss_cold | 0.78 us | 1.040 V | 55 nV | 19 ns | 44 ns | 98 | 95 | 1.040 V |
+
+Both runs drop LOCK after the gap, reset and lock again, and do the same after the RESETB pulse. LOCK now falls about 16 ns later after the slip, the two cycles of the synchroniser.
+
+## Controller inputs
+
+The ctrl_inputs deck (`flow/ctrl_inputs.sp`, `make records`) times `late`, `slip` and `ref_buf` against the controller's clock at its port, with 50% duty and the schematic detector and sampler. Runs of 2026-12-24 through `signoff sim`:
+
+| Corner | late after clk | slip after clk | clk after ref_buf |
+|---|---|---|---|
+| tt | 0.086 to 0.116 ns | 0.059 ns | 0.096 to 0.097 ns |
+| ss_cold | 0.122 to 0.163 ns | 0.090 to 0.091 ns | 0.137 to 0.140 ns |
+| ss_hot | 0.136 to 0.183 ns | 0.092 ns | 0.137 to 0.139 ns |
+| ff_cold | 0.060 to 0.080 ns | 0.044 ns | 0.070 to 0.071 ns |
+| ff_hot | 0.069 to 0.091 ns | 0.045 ns | 0.076 ns |
+
+The flow's clock tree adds about 0.5 ns at ss, so both inputs change just before their clock at the flip-flops. The flow's SDC bounds them at these figures rounded outward to 10 ps (late 0.05 to 0.19 ns, slip 0.04 to 0.10 ns).
 
 ## Crossings
 
