@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The plan was reviewed before the first circuit was drawn, and a second reading of the plan added five cases. A review of the first circuit added findings 11 to 17. Each row gives the failing case, its severity, the fix or the reason for none, and the bench or run that covers it now. "Later" names the part that will cover it once it is built.
+The plan was reviewed before the first circuit was drawn, and a second reading of the plan added five cases. A review of the first circuit added findings 11 to 17, and a review of the drawn line findings 18 to 27. Each row gives the failing case, its severity, the fix or the reason for none, and the bench or run that covers it now. "Later" names the part that will cover it once it is built.
 
 Findings of the first review
 ----------------------------
@@ -87,17 +87,17 @@ Cases of the second reading
      - ``slip`` held until arming, so the controller sees it again after each restart and never locks.
      - high
      - The slip flip-flops are cleared at once while ``arm_req`` is low, and the controller ignores ``slip`` while ``arm_req`` is low.
-     - The lock bench started with both slip flip-flops set (``make records``), which locked at cycle 45 with no function error at tt. A controller test starting with ``slip`` set comes with the controller's own bench (later).
+     - The lock bench started with both slip flip-flops set (``make records``), which locked at cycle 45 with no function error at tt. ctrl_bench in CI starts the controller with ``slip`` held high until the first arming.
    * - 3
      - The fine code wraps about 1 ns after the counter increments, giving 8 LSB errors at the join.
      - high
-     - Joining rule: the column samples the count and a copy delayed by half a period at STOP, and CODE2 selects between them. The lock bench prints ``ref_to_tap0_ns``.
-     - Later: the joined-value check in the linearity bench.
+     - Joining rule: the column samples the count and a copy taken on REF's falling edge at STOP. The count serves codes 1 to 4 and the copy codes 5, 6, 7 and 0 (code 0 read as 8), selected by CODE2 xor (CODE1 or CODE0), as finding 25 centres it.
+     - code_join in CI (linearity bench, every corner and sample: a 10 ps sweep of one period at 45% and 55% duty with count and copy delays of 0 and 1 ns), and dnl and inl, which the bench computes on the joined value over four periods.
    * - 4
      - Latch sampling offsets differ for rising (even) and falling (odd) taps, which the DNL budget omits.
      - medium
-     - Rule for the linearity bench: dll_latch is simulated with real tap edges, rising and falling, per corner and sample, and its offsets enter the model.
-     - Later: the linearity bench.
+     - The linearity bench simulates each of the eight latch instances with the traced rising and falling tap edges at every corner and sample, and the model samples each tap at its own offset.
+     - dnl and inl in CI over 16 samples at every corner, and the planted latch fault (dnl_tt).
    * - 5
      - The controller's clock load on buffered tap 0 is missing from every phase-error bench.
      - medium
@@ -151,3 +151,66 @@ Findings on the first circuit
      - low
      - tap8_shift_ps is tap 8 against the REF edge that launched it, so the reference buffer and S0 count.
      - supply_step at every corner (stretch row) in CI, with the measure's tests.
+
+Findings on the drawn line
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - Fast, hot and 1.62 V: the pump balances tap 8 about 34 ps late and 16 samples there gave a worst static error of 55.7 ps.
+     - high
+     - Open. The pump has not been rebalanced across supply.
+     - pump_charge (pending) at the locked corners; crossings (pending).
+   * - 19
+     - Rising and falling stage delays part with the corner: odd against even about -70 ps at ss_cold, +190 ps at ss_hot and +370 ps at ff, 85 C and 1.62 V.
+     - high
+     - Open. The phase latches' sampling offsets cancel part of it in the fine code (linearity bench), but the line is unchanged.
+     - tap_interval and line_tap_interval in CI; the balance itself has no row yet.
+   * - 20
+     - CI's 16 seeds understate the static error's spread.
+     - medium
+     - Open for the 64-sample records. The datasheet's budget takes its random terms from the pump bench's and locked bench's 16 samples at tt and says so.
+     - Not yet.
+   * - 21
+     - The detector and pump gain near alignment is 2 to 3.5 times the large-signal gain, so a model with charge = I times skew gets the last cycles of lock wrong.
+     - medium
+     - The model's charge is a table over skew with fine steps near zero, from a metered pump run at the corner's locking vctrl in the same model_lock run.
+     - model_lock_time in CI at every corner, which also prints the model's and the transistors' static errors.
+   * - 22
+     - Power margin 47 uW at tt, the detector a quarter of it.
+     - medium
+     - Open. The phase latch's wider input inverter (finding 27) took 25 uW more.
+     - power in CI; power deck by block (``make records``).
+   * - 23
+     - Tap 4's route crosses the mirror column (2.8 fF against 2.0 fF).
+     - low
+     - Open.
+     - line_tap_interval in CI.
+   * - 24
+     - ``make lock`` stopped on a fresh clone, because the lock and signoff targets did not build the layout that the configuration names.
+     - high
+     - Every target that runs signoff depends on the GDS.
+     - tests/test_make_targets.py in CI reads the prerequisites of ``make lock``, ``make signoff`` and ``make test`` as for a fresh clone.
+   * - 25
+     - The count join left 0.6 ns where it needs the most.
+     - high
+     - The centred split (count for codes 1 to 4, copy for 5, 6, 7 and 0, selected by CODE2 xor (CODE1 or CODE0)), with the count and copy allowed 1.0 ns after their REF edges.
+     - code_join in CI at every corner and sample; the bench prints the delay windows that the join tolerates.
+   * - 26
+     - ``late`` and ``slip`` reach the controller's flip-flops unsynchronised.
+     - medium-high
+     - ``late`` is taken on the falling edge and then on the rising edge, ``slip`` passes two flip-flops cleared while disarmed, and ``vctrl_rst`` is the complement of ``arm_req``. The flow's SDC bounds both inputs from their measured delays.
+     - ctrl_bench, ctrl_reset and the flow's slack rows in CI; ctrl_inputs and the relock deck at tt and ss_cold (``make records``).
+   * - 27
+     - The latch's input inverter is over its aperture budget at ss_cold.
+     - low
+     - The nfet at 1/0.2 and the pfet at 3/0.15: DC trip sigma 7 mV against 21 mV, trip held near the old one. The review's 2/0.3 over 0.5/0.3 moved the trip 120 to 165 mV lower and was not taken.
+     - dnl and inl in CI over 16 samples at every corner.

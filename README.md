@@ -57,7 +57,7 @@ Rows not met stand in `signoff/pending` with their reasons. The linearity, model
 
 The project needs `signoff`, the sign-off command installed on this machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 
-It also uses ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, Magic and netgen (run by `signoff` for DRC, extraction and LVS), KLayout for the layout picture, Python 3 with numpy, scipy, pytest, matplotlib and gdstk, and the SKY130 PDK under `$PDK_ROOT`.
+It also uses ngspice 45 with XSPICE d_cosim, Icarus Verilog 13 (the controller under d_cosim, the real-number model and the controller's benches), the stock OpenROAD flow on sky130hd in `$FLOW_HOME` with OpenROAD and Yosys (the controller's flow), Magic and netgen (run by `signoff` for DRC, extraction and LVS), KLayout for the layout picture, Python 3 with numpy, scipy, pytest, matplotlib and gdstk, and the SKY130 PDK under `$PDK_ROOT`.
 
 ## Use
 
@@ -77,11 +77,13 @@ The tests (the command that `.ci/run` calls):
 |---|---|
 | cells/ | the nine leaf blocks, one SPICE subcircuit each |
 | top/ | dll_core, dll_top, the controller's d_cosim wrapper and the estimated wire loads |
-| rtl/ | the lock controller in SystemVerilog |
+| rtl/ | the lock controller in SystemVerilog, and its self-checking bench and reset test in rtl/bench/ |
+| model/ | the real-number SystemVerilog model of the loop, the phase latches, the decoder and the code join |
+| flow/ | the controller's stock OpenROAD flow: configuration, SDC and the script that reads its slack |
 | bench/ | ngspice testbenches |
 | measure/ | post scripts that trace the taps and print the figures |
 | sizing/ | table generators and their tables |
 | layout/ | the gdstk script that draws dll_vcdl, and the script of its picture |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |
-| doc/ | design review table and design notes |
+| doc/ | datasheet, design review table, design notes, and the script of the datasheet's plots |
