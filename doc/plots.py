@@ -85,7 +85,7 @@ def tap_intervals(spec, source, out, cycles=20):
 
 def printed(folder, name):
     """Values printed as 'name = number' in a command bench's log, in order."""
-    text = (folder / "run.log").read_text()
+    text = (folder / "command.log").read_text()
     return np.array([float(value) for value in re.findall(rf"^{name} = (\S+)$", text, re.M)])
 
 

@@ -15,6 +15,7 @@ CORNER_LIBS = {
     "slow": "sky130_fd_sc_hd__ss_100C_1v60.lib",
     "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib",
 }
+POWER_LIB = "sky130_fd_sc_hd__tt_025C_1v80.lib"
 STA_FIGURES = {
     "setup_slack_ns": re.compile(r"^worst slack max (\S+)$", re.M),
     "hold_slack_ns": re.compile(r"^worst slack min (\S+)$", re.M),
@@ -76,6 +77,20 @@ def read_sta_figures(text, source):
     return figures
 
 
+def read_power(text, source):
+    """Total power in watts from the one Total line of report_power."""
+    totals = re.findall(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", text, re.M)
+    if len(totals) != 1:
+        raise FlowError(f"{source} gives {len(totals)} Total lines of power, not one")
+    try:
+        internal, switching, leakage, total = (float(value) for value in totals[0])
+    except ValueError:
+        raise FlowError(f"{source} gives a Total line of power that is not four numbers") from None
+    if not (math.isfinite(total) and total > 0.0) or abs(internal + switching + leakage - total) > 1e-3 * total:
+        raise FlowError(f"{source} gives a total power of {total} W that does not add up")
+    return total
+
+
 def worst_slack(slack):
     return {name: min(figures[name] for figures in slack.values()) for name in ("setup_slack_ns", "hold_slack_ns")}
 
@@ -124,11 +139,19 @@ def main():
         run_logged(["openroad", "-no_init", "-no_splash", "-exit", str(FLOW / "sta.tcl")], log, env_sta)
         slack[corner] = read_sta_figures(log.read_text(errors="replace"), log)
 
+    # POWER AT TYPICAL, LOCKED
+    env_power = dict(env, CTRL_LIB=str(lib_dir / POWER_LIB), CTRL_ODB=str(results / "6_final.odb"),
+                     CTRL_SPEF=str(results / "6_final.spef"), CTRL_SDC=str(FLOW / "dll_lock_ctrl.sdc"))
+    log = work / "power_typical.log"
+    run_logged(["openroad", "-no_init", "-no_splash", "-exit", str(FLOW / "power.tcl")], log, env_power)
+    power = read_power(log.read_text(errors="replace"), log)
+
     for corner, figures in slack.items():
         print(f"setup_slack_{corner}_ns = {figures['setup_slack_ns']:.4f}")
         print(f"hold_slack_{corner}_ns = {figures['hold_slack_ns']:.4f}")
     print(f"flow_wall_s = {flow_seconds:.1f}")
     print(f"flow_cpu_s = {flow_cpu:.1f}")
+    print(f"power_tt_uw = {power * 1e6:.2f}")
     print(f"route_violations = {route_violations}")
     worst = worst_slack(slack)
     print(f"setup_slack_ns = {worst['setup_slack_ns']:.4f}")

@@ -83,3 +83,27 @@ def test_worst_of_both_corners(slow, fast):
     slack = {"slow": {"setup_slack_ns": slow[0], "hold_slack_ns": slow[1]},
              "fast": {"setup_slack_ns": fast[0], "hold_slack_ns": fast[1]}}
     assert flow.worst_slack(slack) == {"setup_slack_ns": 1.2, "hold_slack_ns": 0.2}
+
+
+# POWER AT TYPICAL
+def test_power_read():
+    assert flow.read_power((CASES / "ctrl_power.log").read_text(), "case") == pytest.approx(204.1821e-6)
+
+
+def test_power_total_not_a_column_sum():
+    # Only the Total line counts, not the largest or the first group.
+    text = (CASES / "ctrl_power.log").read_text()
+    assert flow.read_power(text, "case") != pytest.approx(126.9724e-6)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "Group Internal Switching Leakage Total\nSequential 1e-4 1e-7 3e-10 1.001003e-4\n",
+    "Total 1.6e-04 4.2e-05 7.4e-10 2.0e-04 100.0%\nTotal 1.6e-04 4.2e-05 7.4e-10 2.0e-04 100.0%\n",
+    "Total 1.6e-04 4.2e-05 n/a 2.0e-04 100.0%\n",
+    "Total 1.6e-04 4.2e-05 7.4e-10 4.0e-04 100.0%\n",
+    "Total 0.0 0.0 0.0 0.0 100.0%\n",
+])
+def test_bad_power_report(text):
+    with pytest.raises(flow.FlowError):
+        flow.read_power(text, "case")

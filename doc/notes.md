@@ -281,7 +281,7 @@ These runs used the first detector and pump. On the present cells, the relock de
 
 Every sample drops LOCK after the gap, resets, and locks again, and `vctrl` comes back within 1 mV both times.
 
-The controller now takes `late` on its clock's falling edge and `slip` through two flip-flops, and derives `vctrl_rst` from `arm_req`. The relock deck on that controller without mismatch (`signoff sim bench/records/records.toml relock --corner C --samples 0`, 2026-12-24, on the cells of commit a8c97f5 with the present phase latch not yet in):
+The controller now takes `late` on its clock's falling edge and `slip` through two flip-flops, and derives `vctrl_rst` from `arm_req`. The relock deck on that controller without mismatch (`signoff sim bench/records/records.toml relock --corner C --samples 0`, 2026-12-24, on the cells of commit a4c8725, with the present controller and before the present phase latch):
 
 | Corner | First LOCK | vctrl before the gap | vctrl at the gap's end | Slip after REF returns | LOCK low after REF returns | Cycles to LOCK after REF returns | Cycles to LOCK after RESETB | vctrl at the end |
 |---|---|---|---|---|---|---|---|---|
