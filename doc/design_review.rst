@@ -175,9 +175,9 @@ Findings on the drawn line
      - Open. The phase latches' sampling offsets cancel part of it in the fine code (linearity bench), but the line is unchanged.
      - tap_interval and line_tap_interval in CI; the balance itself has no row yet.
    * - 20
-     - CI's 16 seeds understate the static error's spread.
+     - CI's 16 seeds understate the static error's spread. Locked runs of commit cdbb406 outside CI with another draw of 16 samples gave a signed sigma of 11.0 ps at ss_cold and 12.3 ps at ss_hot against CI's 5.7 and 5.9 ps, and a worst sample of 25.1 and 26.4 ps.
      - medium
-     - Open for the 64-sample records. The datasheet's budget takes its random terms from the pump bench's and locked bench's 16 samples at tt and says so.
+     - Open for the 64-sample records. The datasheet's budget takes its random terms from the pump bench's 16 samples at tt (balancing skew sigma 12.0 ps) and the locked bench's, and says that the two disagree.
      - Not yet.
    * - 21
      - The detector and pump gain near alignment is 2 to 3.5 times the large-signal gain, so a model with charge = I times skew gets the last cycles of lock wrong.
@@ -185,9 +185,9 @@ Findings on the drawn line
      - The model's charge is a table over skew with fine steps near zero, from a metered pump run at the corner's locking vctrl in the same model_lock run.
      - model_lock_time in CI at every corner, which also prints the model's and the transistors' static errors.
    * - 22
-     - Power margin 47 uW at tt, the detector a quarter of it.
+     - Power margin 47 uW at tt, the detector a quarter of the core.
      - medium
-     - Open. The phase latch's wider input inverter (finding 27) took 25 uW more.
+     - Open. The phase latch's wider input inverter (finding 27) took 25 uW more, and the lock bench reads 0.879 mW (CI run of commit b241deb). The controller, RTL in the benches, draws 0.204 mW more in the stock flow's report at tt.
      - power in CI; power deck by block (``make records``).
    * - 23
      - Tap 4's route crosses the mirror column (2.8 fF against 2.0 fF).

@@ -60,24 +60,32 @@ def lock_transient(spec, source, out):
 # TAP INTERVALS
 
 def tap_intervals(spec, source, out, cycles=20):
-    figure, axes = plt.subplots(figsize=(7, 4))
+    figure, (locked, line) = plt.subplots(2, 1, figsize=(7, 6), sharex=True)
     for offset, corner in zip((-0.2, 0.0, 0.2), ("tt", "ss_cold", "ss_hot")):
-        for folder in runs(spec, "locked", corner):
+        for index, folder in enumerate(runs(spec, "locked", corner)):
             waves = read_waves(folder / "waves.txt", TAP_NAMES)
             _, traced, _ = traced_line(waves, VDD[corner] / 2, PERIOD)
             intervals = stage_intervals(traced)[-cycles - 1:-1].mean(axis=0)
-            nominal = "sample" not in folder.name
-            axes.plot(np.arange(1, 9) + offset, intervals * 1e9, "o" if nominal else ".",
-                      color=COLOURS[corner], markersize=6 if nominal else 3,
-                      label=corner if nominal else None)
-    for bound in (0.75, 1.25):
-        axes.axhline(bound, color="0.5", linestyle=":", linewidth=1)
-    axes.set_xlabel("tap interval (tap k less tap k - 1)")
-    axes.set_ylabel("interval (ns)")
-    axes.set_title("Tap intervals, locked bench, nominal and 16 samples")
-    axes.legend(fontsize=8)
+            locked.plot(np.arange(1, 9) + offset, intervals * 1e9, ".", color=COLOURS[corner], markersize=3,
+                        label=corner if index == 0 else None)
+    for offset, corner in zip(np.linspace(-0.3, 0.3, len(CORNERS)), CORNERS):
+        for index, folder in enumerate(runs(spec, "linearity", corner)):
+            intervals = printed(folder, "tap_interval_ns")
+            if intervals.size != 8:
+                raise SystemExit(f"{folder}: {intervals.size} tap intervals, 8 expected")
+            line.plot(np.arange(1, 9) + offset, intervals, ".", color=COLOURS[corner], markersize=3,
+                      label=corner if index == 0 else None)
+    for axes in (locked, line):
+        for bound in (0.75, 1.25):
+            axes.axhline(bound, color="0.5", linestyle=":", linewidth=1)
+        axes.set_ylabel("interval (ns)")
+        axes.set_ylim(0.7, 1.3)
+        axes.legend(ncol=5, fontsize=8, loc="upper center")
+    locked.set_title("Locked loop, every mismatch sample (locked bench)")
+    line.set_title("Line trimmed to one period, every mismatch sample (linearity bench)")
+    line.set_xlabel("tap interval (tap k less tap k - 1)")
     footnote(figure, source)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.tight_layout(rect=(0, 0.02, 1, 1))
     figure.savefig(out / "tap_intervals.png", dpi=90)
 
 
@@ -112,7 +120,7 @@ def linearity(spec, source, out):
     inl.set_ylabel("INL (LSB)")
     inl.set_xlabel("fine code")
     dnl.set_title("Fine-code DNL and INL, range over the samples at each corner (model)")
-    dnl.legend(ncol=5, fontsize=8)
+    inl.legend(ncol=5, fontsize=8, loc="upper center")
     footnote(figure, source)
     figure.tight_layout(rect=(0, 0.02, 1, 1))
     figure.savefig(out / "dnl_inl.png", dpi=90)

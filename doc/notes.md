@@ -323,6 +323,23 @@ The flow's clock tree adds about 0.5 ns at ss, so both inputs change just before
 
 ## CI time
 
+The clean-clone CI run of commit b241deb (2026-12-24, empty HOME, 8 cores; a two-minute run of the controller's flow on two cores shared its first quarter hour) took 3382 s (56 minutes): 78 s for tools, `make rtl tables layout` and `make test`, 3261 s for the spec group of `signoff/dll.toml` and 44 s for its three planted faults. `signoff/vcdl.toml` (232 s for its spec group) ran beside it. That is 11 minutes above the 45 aimed at, and at twice the time on a busy machine it would come to within 8 minutes of CI's hard limit. The spec group kept all eight cores busy from start to end, so its time is its work divided by eight. The single-thread runs, read from the run folders (wall-clock, eight at once, the first quarter hour shared with the line's own sign-off):
+
+| Bench | Runs | Each | Sum |
+|---|---|---|---|
+| locked (690 ns) | 48 | 152 to 220 s | 8760 s |
+| linearity (line trim, latch runs, model) | 81 | 31 to 81 s | 3904 s |
+| lock (1840 ns, xtrtol 2) | 5 | 632 to 845 s | 3538 s |
+| startup (1990 ns, xtrtol 2) | 5 | 487 to 596 s | 2662 s |
+| pump (three to five runs of up to 124 ns) | 21 | 77 to 164 s | 2631 s |
+| model_lock (block runs, model, dll_core from reset) | 5 | 383 to 697 s | 2449 s |
+| supply_step (600 ns) | 5 | 182 to 279 s | 1104 s |
+| jitter | 5 | 53 to 83 s | 333 s |
+| ctrl_flow | 1 | 81 s | 81 s |
+| arming (76 ns) | 5 | 10 to 13 s | 58 s |
+
+The linearity and model_lock benches added about 6,350 CPU-seconds, 13 minutes on eight cores. At tt the model_lock run spent 243 s on dll_core from reset, 80 s on the line's ramp, 75 s on the pump's charge table, 32 s on the pump's delay and 18 s on the bias deck. The lock and startup runs took 20 to 35% longer than in the run of commit c34e861 while the line's sign-off and the flow run shared the cores with them. No cut was found that leaves every row's bench as strict as it is.
+
 The clean-clone CI run of commit 7be8b0f (2026-12-24, empty HOME, no other work of ours on the 8-core machine) took 2904 s (48 minutes): spec group 2609 s, planted fault 17 s, vcdl spec group 206 s, with the same figures as the runs before it. Its runs took longer than the same benches did in the run of commit e45bff4 (2004 s, 33 minutes), which differs only in comments and in the tap-load include; the cause was not traced and may be other load on the machine. The clean-clone CI run of commit c34e861 (2026-12-24, empty HOME, an otherwise idle 8-core machine) took 2241 s (37 minutes) in all: 2002 s for the spec group of `signoff/dll.toml`, 10 s for its planted fault (the arming bench at five corners), 142 s for the spec group of `signoff/vcdl.toml`, and the rest for tools, `make rtl tables layout`, `make test`, DRC, extraction and LVS. That is 2 minutes above the 35 aimed at. The single-thread runs of the spec group, read from the run folders (wall-clock, eight at once):
 
 | Bench | Runs | Each | Sum |
