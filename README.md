@@ -89,7 +89,7 @@ The tests (the command that `.ci/run` calls):
 | top/ | dll_core, dll_top, the controller's d_cosim wrapper and the estimated wire loads |
 | rtl/ | the lock controller in SystemVerilog, and its self-checking bench and reset test in rtl/bench/ |
 | model/ | the real-number SystemVerilog model of the loop, the phase latches, the decoder and the code join |
-| flow/ | the controller's stock OpenROAD flow: configuration, SDC and the script that reads its slack |
+| flow/ | the controller's stock OpenROAD flow: configuration, SDC, and the script that runs it and reads its slack and its power at typical |
 | bench/ | ngspice testbenches |
 | measure/ | post scripts that trace the taps and print the figures |
 | sizing/ | table generators and their tables |
