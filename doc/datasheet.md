@@ -178,7 +178,7 @@ The flow runs with a 5% derate and charges 0.4 ns to every path between the cloc
 
 ## Relock
 
-The relock deck (`make records`) locks dll_top from reset, stops REF for 1 us, and later pulls RESETB low for 40 ns. On the present controller without mismatch, LOCK falls 43 ns after REF returns. The loop locks again 80 cycles after REF returns and 77 cycles after RESETB at tt, and 98 and 95 cycles at ss_cold, and `vctrl` comes back within 1 mV (runs of 2026-12-24 through `signoff sim` on the cells of commit a4c8725). The relock deck has not been run with the present phase latch, whose wider input inverter loads every tap a little more. While REF is stopped LOCK stays high, because the controller's clock stops with it.
+The relock deck (`make records`) locks dll_top from reset, stops REF for 1 us, and later pulls RESETB low for 40 ns. Without mismatch, LOCK falls 43 to 44 ns after REF returns. The loop locks again 80 cycles after REF returns and 77 cycles after RESETB at tt, and 99 and 96 cycles at ss_cold, and `vctrl` comes back within 1 mV (runs of 2026-12-25 through `signoff sim` on commit 9c03ec9). While REF is stopped LOCK stays high, because the controller's clock stops with it.
 
 ## Plots
 

@@ -290,6 +290,13 @@ The controller now takes `late` on its clock's falling edge and `slip` through t
 
 Both runs drop LOCK after the gap, reset and lock again, and do the same after the RESETB pulse. LOCK now falls about 16 ns later after the slip, the two cycles of the synchroniser.
 
+The same deck with the present phase latch (runs of 2026-12-25 through `signoff sim` on commit 9c03ec9, no mismatch):
+
+| Corner | First LOCK | vctrl before the gap | vctrl at the gap's end | Slip after REF returns | LOCK low after REF returns | Cycles to LOCK after REF returns | Cycles to LOCK after RESETB | vctrl at the end |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.64 us | 0.802 V | 0.3 uV | 18 ns | 43 ns | 80 | 77 | 0.802 V |
+| ss_cold | 0.79 us | 1.055 V | 55 nV | 19 ns | 44 ns | 99 | 96 | 1.055 V |
+
 ## Controller inputs
 
 The ctrl_inputs deck (`flow/ctrl_inputs.sp`, `make records`) times `late`, `slip` and `ref_buf` against the controller's clock at its port, with 50% duty and the schematic detector and sampler. Runs of 2026-12-24 through `signoff sim`:
