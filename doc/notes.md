@@ -330,6 +330,8 @@ The flow's clock tree adds about 0.5 ns at ss, so both inputs change just before
 
 ## CI time
 
+The clean-clone CI run of commit 2f1550e (2026-12-25, empty HOME, nothing else of ours on the 8-core machine) was green in 3535 s (59 minutes): 3389 s for the spec group of `signoff/dll.toml` and 47 s for its planted faults, with SIGNOFF OPEN for the loop (only pump_charge and pump_charge_sigma fail, both pending), SIGNOFF PASS for the drawn line, and every figure equal to those of the runs of e619ff3 and b241deb below. That commit differs from e619ff3 only in documentation and in the text of `signoff/pending`.
+
 The clean-clone CI run of commit e619ff3 (2026-12-24, empty HOME, nothing else of ours on the 8-core machine) was green in 3755 s (63 minutes), with SIGNOFF OPEN for the loop (only the pending rows pump_charge and pump_charge_sigma fail) and SIGNOFF PASS for the drawn line. Its spec group took 3630 s and its planted faults 46 s. Every figure in both configurations' values.csv equals that of the run of commit b241deb below, and the controller's flow printed 204.18 uW at typical. Its runs took 10 to 20% longer than the same runs of b241deb (locked 10,038 s in sum against 8,760 s, lock 4,208 s against 3,538 s), with the same decks, so the machine's own speed moved by that much between the two runs. This is 18 minutes above the 45 aimed at and, at twice the time on a busy machine, within CI's hard limit of 120 minutes by only a few minutes.
 
 The clean-clone CI run of commit b241deb (2026-12-24, empty HOME, 8 cores; a two-minute run of the controller's flow on two cores shared its first quarter hour) took 3382 s (56 minutes): 78 s for tools, `make rtl tables layout` and `make test`, 3261 s for the spec group of `signoff/dll.toml` and 44 s for its three planted faults. `signoff/vcdl.toml` (232 s for its spec group) ran beside it. That is 11 minutes above the 45 aimed at, and at twice the time on a busy machine it would come to within 8 minutes of CI's hard limit. The spec group kept all eight cores busy from start to end, so its time is its work divided by eight. The single-thread runs, read from the run folders (wall-clock, eight at once, the first quarter hour shared with the line's own sign-off):
