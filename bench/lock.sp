@@ -17,22 +17,22 @@ rresetb resetb_src RESETB 50
 
 * STOP
 * Sixteen edges 9 ns apart step through the eight bins twice. The first one
-* falls 1.4 ns after REF edge 203 (cycle 200 after reset), once the power
+* falls 1.4 ns after REF edge 143 (cycle 140 after reset), once the power
 * window has closed. The latch clock then comes about 0.55 ns after its tap's
 * crossing at tt and about 0.15 ns later at ss, where the stop buffer is
 * slower. That keeps it past the latch's aperture (0.15 to 0.4 ns) and clear
 * of the next tap edge when the odd and even intervals differ by 200 ps.
-vstop stop_src 0 pwl(0 0 1627.40n 0 1627.50n {vdd} 1629.50n {vdd} 1629.60n 0 1636.40n 0
-+ 1636.50n {vdd} 1638.50n {vdd} 1638.60n 0 1645.40n 0 1645.50n {vdd} 1647.50n {vdd}
-+ 1647.60n 0 1654.40n 0 1654.50n {vdd} 1656.50n {vdd} 1656.60n 0 1663.40n 0
-+ 1663.50n {vdd} 1665.50n {vdd} 1665.60n 0 1672.40n 0 1672.50n {vdd} 1674.50n {vdd}
-+ 1674.60n 0 1681.40n 0 1681.50n {vdd} 1683.50n {vdd} 1683.60n 0 1690.40n 0
-+ 1690.50n {vdd} 1692.50n {vdd} 1692.60n 0 1699.40n 0 1699.50n {vdd} 1701.50n {vdd}
-+ 1701.60n 0 1708.40n 0 1708.50n {vdd} 1710.50n {vdd} 1710.60n 0 1717.40n 0
-+ 1717.50n {vdd} 1719.50n {vdd} 1719.60n 0 1726.40n 0 1726.50n {vdd} 1728.50n {vdd}
-+ 1728.60n 0 1735.40n 0 1735.50n {vdd} 1737.50n {vdd} 1737.60n 0 1744.40n 0
-+ 1744.50n {vdd} 1746.50n {vdd} 1746.60n 0 1753.40n 0 1753.50n {vdd} 1755.50n {vdd}
-+ 1755.60n 0 1762.40n 0 1762.50n {vdd} 1764.50n {vdd} 1764.60n 0)
+vstop stop_src 0 pwl(0 0 1147.40n 0 1147.50n {vdd} 1149.50n {vdd} 1149.60n 0 1156.40n 0
++ 1156.50n {vdd} 1158.50n {vdd} 1158.60n 0 1165.40n 0 1165.50n {vdd} 1167.50n {vdd}
++ 1167.60n 0 1174.40n 0 1174.50n {vdd} 1176.50n {vdd} 1176.60n 0 1183.40n 0
++ 1183.50n {vdd} 1185.50n {vdd} 1185.60n 0 1192.40n 0 1192.50n {vdd} 1194.50n {vdd}
++ 1194.60n 0 1201.40n 0 1201.50n {vdd} 1203.50n {vdd} 1203.60n 0 1210.40n 0
++ 1210.50n {vdd} 1212.50n {vdd} 1212.60n 0 1219.40n 0 1219.50n {vdd} 1221.50n {vdd}
++ 1221.60n 0 1228.40n 0 1228.50n {vdd} 1230.50n {vdd} 1230.60n 0 1237.40n 0
++ 1237.50n {vdd} 1239.50n {vdd} 1239.60n 0 1246.40n 0 1246.50n {vdd} 1248.50n {vdd}
++ 1248.60n 0 1255.40n 0 1255.50n {vdd} 1257.50n {vdd} 1257.60n 0 1264.40n 0
++ 1264.50n {vdd} 1266.50n {vdd} 1266.60n 0 1273.40n 0 1273.50n {vdd} 1275.50n {vdd}
++ 1275.60n 0 1282.40n 0 1282.50n {vdd} 1284.50n {vdd} 1284.60n 0)
 rstop stop_src STOP 50
 
 * DEVICE UNDER TEST
@@ -65,8 +65,14 @@ xcode2_load CODE2 0 0 VDD VDD code2_in sky130_fd_sc_hd__inv_1
 * lock cycle did not move, power moved by 1 uW, K moved from 0.179 to 0.191
 * at tt and not at ss_cold, and the run took a quarter less time (design
 * notes). KLU gives the same figures as Sparse in less time.
+* RUN LENGTH
+* The loop holds within a few ps of its static error from about cycle 72 at
+* every corner (design notes, lock bench). The phase error and codes are
+* judged over cycles 100 to 164, power over 104 to 136 before any stop, and
+* LOCK, which rises near cycle 95, must be high by cycle 150: earlier than
+* the 200 cycles of the lock_time row.
 .options klu
-.tran 100p 1840n
+.tran 100p 1360n
 
 .control
 set xtrtol=2

@@ -13,13 +13,13 @@ NAMES = ("ref", "stop", *cli.TAP_NAMES, "lock", "code0", "code1", "code2", "vctr
 def parse(argv):
     options = cli.parser("Loop from reset: function, phase error, lock time, control voltage and power.")
     cli.add_reset_option(options)
-    options.add_argument("--window-start", type=int, default=160,
-                         help="first judged cycle after reset (default 160)")
+    options.add_argument("--window-start", type=int, default=100,
+                         help="first judged cycle after reset (default 100)")
     options.add_argument("--window-cycles", type=int, default=64, help="judged cycles (default 64)")
-    options.add_argument("--power-start", type=int, default=164, help="first power cycle (default 164)")
+    options.add_argument("--power-start", type=int, default=104, help="first power cycle (default 104)")
     options.add_argument("--power-cycles", type=int, default=32, help="power cycles (default 32)")
-    options.add_argument("--lock-deadline", type=int, default=200,
-                         help="cycle by which LOCK must be high (default 200)")
+    options.add_argument("--lock-deadline", type=int, default=150,
+                         help="cycle by which LOCK must be high (default 150)")
     options.add_argument("--lock-window", type=float, default=40e-12,
                          help="largest |e| of a locked cycle in seconds (default 40e-12)")
     options.add_argument("--lock-run", type=int, default=20, help="locked cycles in a row (default 20)")

@@ -47,14 +47,14 @@ def cycle_start(cycle):
     return first + cycle * PERIOD
 
 
-def test_stops_step_through_the_bins_from_cycle_200():
+def test_stops_step_through_the_bins_from_cycle_140():
     rises, falls = stop_edges()
     assert rises.size == 16 and falls.size == 16
     np.testing.assert_allclose(np.diff(rises), 9 * NS, rtol=0, atol=1e-15)
-    assert rises[0] == pytest.approx(cycle_start(200) + 1.4 * NS, abs=1e-15)
-    assert rises[0] == pytest.approx(1627.45 * NS, abs=1e-15)
+    assert rises[0] == pytest.approx(cycle_start(140) + 1.4 * NS, abs=1e-15)
+    assert rises[0] == pytest.approx(1147.45 * NS, abs=1e-15)
     np.testing.assert_allclose(falls - rises, 2.1 * NS, rtol=0, atol=1e-15)
-    phase = ((rises - cycle_start(200)) % PERIOD) / NS
+    phase = ((rises - cycle_start(140)) % PERIOD) / NS
     np.testing.assert_allclose(np.sort(phase), np.sort(np.tile(np.arange(8) + 1.4, 2) % 8), atol=1e-6)
 
 
@@ -66,14 +66,14 @@ def test_windows_of_the_post_fit_the_deck():
     power = (cycle_start(options.power_start), cycle_start(options.power_start + options.power_cycles) + 2 * NS)
     assert np.all((rises > window[0] + 2 * NS) & (rises + 2 * NS + options.code_delay < window[1]))
     assert not np.any((edges >= power[0] - PERIOD) & (edges <= power[1] + PERIOD))
-    assert options.power_cycles == 32 and options.lock_deadline == 200
+    assert options.power_cycles == 32 and options.lock_deadline <= 200
 
     text = (ROOT / "bench" / "lock.sp").read_text()
     end = float(re.search(r"^\.tran \S+ (\S+)n", text, re.M).group(1)) * NS
     latest = max(options.window_start + options.window_cycles, options.power_start + options.power_cycles,
                  options.lock_deadline)
     assert end >= RESET_RELEASE + (latest + 2) * PERIOD
-    assert end <= 1.85e-6
+    assert end <= 1.37e-6
 
 
 def test_defaults_match_the_post():

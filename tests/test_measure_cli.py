@@ -44,7 +44,7 @@ def test_lock_full_run(make_line, write_line, capsys):
     errors = np.where(np.arange(230) < 37, 500 * PS, 25 * PS)
     errors[10:26] = 10 * PS
     probe = make_line(230, errors=errors)
-    cycles = (200, 201, 202, 203, 220, 221, 222, 223)
+    cycles = (140, 141, 142, 143, 150, 151, 152, 153)
     stops = [(probe.stop_for(cycle, code), code) for cycle, code in zip(cycles, (7, 6, 5, 4, 3, 2, 1, 0))]
     line = make_line(230, errors=errors, stops=stops, lock_edges=[probe.fronts[60, 0] + 2 * NS], vctrl=0.7)
     code, figures, _ = run(lock, write_line(line), capsys=capsys)
