@@ -6,7 +6,7 @@ RTL := rtl/dll_lock_ctrl.sv rtl/dll_lock_ctrl_cosim.sv
 VVP := build/rtl/dll_lock_ctrl.vvp
 GDS := build/layout/dll_vcdl.gds
 
-.PHONY: all deps rtl tables test lock layout signoff pending records crossings clean
+.PHONY: all deps rtl tables test lock layout signoff pending records crossings spread clean
 
 all: rtl
 
@@ -78,7 +78,16 @@ CROSSING_CORNERS := ss_cold_1v98 ff_hot_1v62 ss_cold_rc_low ff_hot_rc_high
 crossings: deps rtl $(GDS)
 	mkdir -p build/crossings
 	for corner in $(CROSSING_CORNERS); do \
-	  $(SIGNOFF) sim $(CROSSINGS) line sampler floor pump --corner $$corner --samples 0 --out build/crossings/$$corner | tee build/crossings/$$corner.txt; done
+	  $(SIGNOFF) sim $(CROSSINGS) line sampler floor pump lock --corner $$corner --samples 0 --out build/crossings/$$corner | tee build/crossings/$$corner.txt; done
+	$(SIGNOFF) sim $(CROSSINGS) locked --corner ff_hot_1v62,ss_cold_1v98 --samples 16 --out build/crossings/locked | tee build/crossings/locked.txt
+	$(PYTHON) bench/records/spread.py build/crossings/locked/spec | tee build/crossings/locked_spread.txt
+
+# SPREAD OF THE STATIC PHASE ERROR OVER 64 SAMPLES, OUTSIDE CI
+# The first 16 samples are CI's draw.
+spread: deps rtl $(GDS)
+	mkdir -p build/records
+	$(SIGNOFF) sim $(CONFIG) locked --corner tt,ss_cold --samples 64 --out build/records/locked64 | tee build/records/locked64.txt
+	$(PYTHON) bench/records/spread.py build/records/locked64/spec | tee build/records/spread.txt
 
 clean:
 	rm -rf build

@@ -82,11 +82,19 @@ let mismatch_pct = 0
 * A short run at the starting vctrl, a step at 12 ns/V of line delay, then
 * secant steps until tap 8's eleventh edge is within 3 ps of tap 0's
 * twelfth, for at most four runs.
+* The first run also times the line on REF's first edge. Where that takes
+* more than 9 ns, the start is far too low for the corner (slow devices at
+* 1.98 V, or fast ones with high R and C, at the crossings) and tap 8's
+* eleventh edge would not come within the run. vctrl then steps along a
+* straight 1/delay through 0.33 V, as in the line trim of the linearity
+* bench, and the 12 ns/V step and the secant steps follow, with one run more.
 let dv_s = 0
 let dv_last = 0
 let skew = 0
 let skew_last = 0
 let pass = 1
+let first = 1
+let passes = 4
 let done = 0
 while done eq 0
   alterparam dv = $&dv_s
@@ -97,21 +105,37 @@ while done eq 0
     tran 100p 124n
   end
   let vh = v(half)[0]
-  meas tran t0 when v(tap0)=$&vh rise=12
-  meas tran t8 when v(tap8)=$&vh rise=11
-  let skew = t8 - t0
+  if pass eq 1
+    meas tran t0_first when v(tap0)=$&vh rise=1
+    meas tran t8_first when v(tap8)=$&vh rise=1
+    let line_delay = t8_first - t0_first
+    if line_delay gt 9e-9
+      let first = 2
+      let passes = 5
+    end
+  end
+  if pass ge first
+    meas tran t0 when v(tap0)=$&vh rise=12
+    meas tran t8 when v(tap8)=$&vh rise=11
+    let skew = t8 - t0
+  end
   if pass gt 1
     if abs(skew) lt 3e-12
       let done = 1
     end
   end
-  if pass ge 4
+  if pass ge passes
     let done = 1
   end
-  if pass eq 1
-    let dv_next = dv_s + skew/12e-9
+  if pass lt first
+    let vc_start = v(vc)[0]
+    let dv_next = dv_s + (vc_start - 0.33)*(line_delay/8e-9 - 1)
   else
-    let dv_next = dv_s - skew*(dv_s - dv_last)/(skew - skew_last)
+    if pass eq first
+      let dv_next = dv_s + skew/12e-9
+    else
+      let dv_next = dv_s - skew*(dv_s - dv_last)/(skew - skew_last)
+    end
   end
   let dv_last = dv_s
   let skew_last = skew

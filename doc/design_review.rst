@@ -167,13 +167,13 @@ Findings on the drawn line
    * - 18
      - Fast, hot and 1.62 V: the pump balances tap 8 about 34 ps late and 16 samples there gave a worst static error of 55.7 ps.
      - high
-     - Open. The pump has not been rebalanced across supply.
-     - pump_charge (pending) at the locked corners; crossings (pending).
+     - Open. The pump has not been rebalanced across supply. ``make crossings`` (runs of 2026-12-25, design notes) reads +31.6 ps at ff_hot_1v62 without mismatch and a worst sample of 47.3 ps over 16. The pump bench there balances at +32.0 ps, of which the detector's input paths take +42.0 ps and the pump -10.0 ps, because S0 is driven by the reference buffer and S8 by a starved stage. The pump bench's first run now also times the line on REF's first edge, so its trim starts right where the supply alone chose a vctrl far too low, and it gives a figure at every crossing: net charge -53.9 ps at ff_hot_1v62, -31.9 at ss_cold_rc_low, -25.2 at ff_hot_rc_high and +4.8 at ss_cold_1v98.
+     - pump_charge (pending) at the locked corners; ``make crossings`` with the lock bench at the four crossings and the locked bench over 16 samples at two (pending crossings).
    * - 19
      - Rising and falling stage delays part with the corner: odd against even about -70 ps at ss_cold, +190 ps at ss_hot and +370 ps at ff, 85 C and 1.62 V.
      - high
-     - Open. The phase latches' sampling offsets cancel part of it in the fine code (linearity bench), but the line is unchanged.
-     - tap_interval and line_tap_interval in CI; the balance itself has no row yet.
+     - Open. The phase latches' sampling offsets cancel part of it in the fine code (linearity bench), but the line is unchanged. Over 16 samples at ff_hot_1v62 the odd intervals are 320 to 420 ps longer than the even ones and one interval reaches 1.260 ns (``make crossings``, 2026-12-25).
+     - tap_interval and line_tap_interval in CI; the locked bench of ``make crossings`` (pending crossings); the balance itself has no row yet.
    * - 20
      - CI's 16 seeds understate the static error's spread. Locked runs of commit cdbb406 outside CI with another draw of 16 samples gave a signed sigma of 11.0 ps at ss_cold and 12.3 ps at ss_hot against CI's 5.7 and 5.9 ps, and a worst sample of 25.1 and 26.4 ps.
      - medium

@@ -53,6 +53,7 @@ The figures come from the CI run of commit b241deb on a clean clone with an empt
 | code_join (own row) | 0 wrong joins | 0 at every corner and sample | model | CI run |
 | dnl_tt (own row) | within 0.3 LSB | -0.068 to +0.065 LSB at tt without mismatch | model | CI run |
 | ctrl_reset_state, ctrl_reset_fills (own rows) | 0 | 0 and 0 | RTL | CI run |
+| phase_error_mismatch_ss (own row) | at most 60 ps in every sample at ss_cold and ss_hot | worst of 16 samples 18.9 ps at ss_cold, 13.7 at ss_hot | extracted line | CI run |
 | pump_overlap (own row) | 40 to 120 ps | 76.3 ps at tt, 116.4 at ss_cold, 109.3 at ss_hot, 55.7 at ff_cold, 53.6 at ff_hot | extracted line | CI run |
 | pump_charge (own row) | within 10 ps | -8.4 ps at tt, +1.5 at ss_hot, +2.4 at ff_cold; -27.1 at ss_cold, -29.0 at ff_hot (the loop cancels these with +7.2 and +13.5 ps of skew, datasheet) | extracted line | CI run |
 | pump_charge_sigma (own row) | sigma at most 15 ps | 25.9 ps over 16 samples at tt | extracted line | CI run |
@@ -79,7 +80,7 @@ The tests (the command that `.ci/run` calls):
 
     make test
 
-`make layout` draws dll_vcdl into `build/layout/`, `make signoff` runs the whole sign-off, `make records` and `make crossings` run the recorded benches outside CI (their results are in `doc/notes.md`), `make tables` rebuilds the gm/ID and stage delay tables in `sizing/tables/` from ngspice sweeps, and `make pending` prints what is not met yet.
+`make layout` draws dll_vcdl into `build/layout/`, `make signoff` runs the whole sign-off, `make records`, `make crossings` and `make spread` (the locked bench over 64 samples at tt and ss_cold, with the spread's 90% interval) run the recorded benches outside CI (their results are in `doc/notes.md`), `make tables` rebuilds the gm/ID and stage delay tables in `sizing/tables/` from ngspice sweeps, and `make pending` prints what is not met yet.
 
 ## Layout of the project
 

@@ -214,6 +214,8 @@ The bench's own loads drew 4.0 uW more. The same deck at trtol 7 on commit 870f8
 
 K comes from the lock bench's acquisition transient, as one less the median ratio of successive phase errors between 60 ps and 1.5 ns (the figure loop_gain). In the CI run of commit b8ea294 K is 0.176 at tt, 0.112 at ss_cold, 0.198 at ss_hot, 0.127 at ff_cold and 0.156 at ff_hot, inside the 0.12 to 0.24 aimed at except at ss_cold. The 45% and 55% duty runs at ss_cold read 0.075 and 0.030 from the same transient measure while locking in 47 and 49 cycles. The readings at ss_cold differ by more than duty alone seems to explain, so the measure may be coarse there; that was not checked. With the first detector and pump K was 0.19 at tt, 0.09 to 0.11 at ss and 0.36 to 0.40 at ff.
 
+The lock bench at ss_cold on the cells of commit a3d7234 (run of 2026-12-25 through `signoff sim`, the bench of the next landing) shows why the figure reads 0.030 there: the loop does not correct a fixed fraction of its error. From -1.47 ns after reset the error falls by 1 to 2% a cycle for 25 cycles, by 10% at -600 ps, by 20% at -200 ps and by 40 to 60% in the last cycles before it enters the 40 ps window, so most ratios between 60 ps and 1.5 ns come from the slow start, where the line's delay moves little with vctrl. Near lock the loop at ss_cold corrects faster than at tt: it enters the window at cycle 48, overshoots to +25 ps and holds between +5 and +10 ps from cycle 64, while at tt the error overshoots to +233 ps after its first crossing of zero and turns back to within 30 ps by cycle 40. The loop_gain figure is therefore a large-signal figure at ss_cold, and the aim of 0.12 to 0.24 stays open (pending loop_gain).
+
 ## Floor current at vctrl = 0
 
 The floor bench runs the line on the floor current alone, with the detector on tap 0, at 45% and 55% REF duty. Runs of 2026-12-24 through `signoff sim` on commit c2aba2d:
@@ -313,22 +315,47 @@ The flow's clock tree adds about 0.5 ns at ss, so both inputs change just before
 
 ## Crossings
 
-`make crossings` runs the line trim, sampler, floor and pump benches at the four corners of `bench/records/crossings.toml`: slow devices at 1.98 V, fast devices at 1.62 V, and each with the passives of the other end. Runs of 2026-12-24 through `signoff sim` with the crossing configuration, on the present cells and the benches at trtol 2 (the floor and sampler decks still at trtol 7):
+`make crossings` runs the line trim, sampler, floor, pump and lock benches without mismatch at the four corners of `bench/records/crossings.toml` (slow devices at 1.98 V, fast devices at 1.62 V, and each with the passives of the other end), and the locked bench over 16 samples at ff_hot_1v62 and ss_cold_1v98. Runs of 2026-12-25 through `signoff sim` with the crossing configuration, as the target runs them, on the cells of commit a3d7234 with the lock bench of the next landing (judged over cycles 100 to 164):
 
 | Corner | Line vctrl at one period | Line intervals | Sampler reads late up to | Sampler reads early from | Buffered tap 0 on the floor, 45% and 55% duty | Pump overlap | Pump balancing skew |
 |---|---|---|---|---|---|---|---|
-| ss_cold_1v98 | 0.890 V | 0.915 to 1.071 ns | 75 ps early | 90 ps early | rail to rail | no figure | no figure |
-| ff_hot_1v62 | 0.580 V | 0.806 to 1.204 ns | 100 ps early | 110 ps early | rail to rail | 71.0 ps | +33.7 ps (net charge -57.4 ps) |
-| ss_cold_rc_low | 0.791 V | 0.934 to 1.060 ns | 110 ps early | 125 ps early | rail to rail | 113.9 ps | +10.3 ps (net charge -36.3 ps) |
-| ff_hot_rc_high | 0.828 V | 0.848 to 1.173 ns | 75 ps early | 90 ps early | rail to rail | no figure | no figure |
+| ss_cold_1v98 | 0.964 V | 0.927 to 1.049 ns | 75 ps early | 90 ps early | rail to rail | 71.0 ps | -2.7 ps (net charge +4.8 ps; input paths +1.9, pump -4.6) |
+| ff_hot_1v62 | 0.654 V | 0.802 to 1.206 ns | 100 ps early | 110 ps early | rail to rail | 71.4 ps | +32.0 ps (net charge -53.9 ps; input paths +42.0, pump -10.0) |
+| ss_cold_rc_low | 0.839 V | 0.936 to 1.051 ns | 110 ps early | 125 ps early | rail to rail | 114.3 ps | +8.5 ps (net charge -31.9 ps; input paths +10.1, pump -1.5) |
+| ff_hot_rc_high | 0.920 V | 0.844 to 1.174 ns | 75 ps early | 90 ps early | rail to rail | 56.5 ps | +10.0 ps (net charge -25.2 ps; input paths +24.5, pump -14.6) |
 
-- The line, the sampler and the floor work at every crossing. ff_hot at 1.62 V puts vctrl at 0.58 V, 0.23 V above the vctrl_low limit.
-- At ff_hot with 1.62 V the pump balances with tap 8 about 34 ps late, so the loop's static error there may come near the 40 ps that phase_error allows at the locked corners. No loop bench ran at the crossings.
-- Failure: the pump bench gave no figure at ss_cold_1v98 and ff_hot_rc_high. Its starting vctrl is chosen by the supply alone (0.71 V at 1.98 V), but these corners lock near 0.89 and 0.83 V, so tap 8's eleventh edge had not come by the end of the first 93 ns run and the trim stopped. A start that also knows the process, or a first run long enough for a slow line, would mend it; neither is done.
+| Corner | Lock bench: static error | lock_cycles | function_errors | vctrl | K |
+|---|---|---|---|---|---|
+| ss_cold_1v98 | -6.6 ps | 33 | 0 | 0.966 V | 0.28 |
+| ff_hot_1v62 | +31.6 ps | 57 | 0 | 0.655 V | 0.12 |
+| ss_cold_rc_low | +9.5 ps | 37 | 0 | 0.840 V | 0.27 |
+| ff_hot_rc_high | +11.3 ps | 39 | 0 | 0.923 V | 0.17 |
+
+| Locked bench, 16 samples | Static error, signed | Sigma (90% interval) | Worst sample | Intervals | Odd less even, mean of four each | lock_cycles |
+|---|---|---|---|---|---|---|
+| ff_hot_1v62 | +20.1 to +47.3 ps, mean +27.7 | 6.6 ps (5.1 to 9.5) | 47.3 ps | 0.767 to 1.260 ns | +319 to +424 ps | 24 to 45, and sample 6 never held within 40 ps |
+| ss_cold_1v98 | -16.7 to -2.7 ps, mean -9.1 | 4.4 ps (3.4 to 6.3) | 16.7 ps | 0.897 to 1.081 ns | -100 to +4 ps | 29 to 35 |
+
+- Against the specification's limits: static error at most 40 ps holds at the four crossings without mismatch (+31.6 ps at ff_hot_1v62, the nearest), and the worst sample at most 60 ps holds at both mismatch crossings (47.3 ps). Two limits are missed at ff_hot_1v62: sample 11's interval of 1.260 ns is 10 ps over 1.25 ns, and sample 6, whose static error is 47.3 ps, never holds within the 40 ps of a lock, so it has no lock cycle. The margins aimed at (25 ps, 45 ps, intervals within 150 ps) are missed at ff_hot_1v62 throughout. These stand in `signoff/pending` as crossings.
+- Both misses come from the two open findings on the drawn line. The odd intervals there are 320 to 420 ps longer than the even ones (the stages' rising and falling delays part, finding 19), so each lies 160 to 210 ps from 1 ns before any random term, and the longest reaches 1.26 ns. And the balancing skew of +32 ps is the detector's input paths (+42 ps) more than the pump (-10 ps): the tap-0 buffer answers a sharper edge than the tap-8 one, because S0 is driven by the reference buffer and S8 by a starved stage (finding 18).
+- Failure and fix: the pump bench first gave no figure at ss_cold_1v98 and ff_hot_rc_high. Its starting vctrl is chosen by the supply alone (0.71 V at 1.98 V), but these corners lock near 0.96 and 0.92 V, so tap 8's eleventh edge had not come by the end of either 93 or 124 ns, and the secant step divided by zero. The first run now also times the line on REF's first edge (19.1 and 10.4 ns there), and where that is over 9 ns vctrl steps along a straight 1/delay through 0.33 V before the usual steps, with one run more. The figures in the table come from that deck. At ss_cold_1v98 the five runs left the taps 24.8 ps apart, and the charge is read along the slope measured there, as at every corner. At tt and ss_cold the first edges take 7.3 and 7.6 ns, so the steps and figures of the locked corners are unchanged (net charge -8.38 and -27.14 ps, as in the CI run of commit b241deb).
+- The first runs at the crossings (2026-12-24, on the cells of commit c34e861 and a line trim that timed an unsettled line) read the line's locking vctrl 0.05 to 0.09 V lower; the sampler and floor figures are the same.
 
 # CPU time
 
 ## CI time
+
+Cuts tried against the 45 minutes on 2026-12-25, each a single run through `signoff sim` or through ngspice on the deck that signoff wrote (same start-up file), on the cells of commit a3d7234, with four to eight runs sharing the machine:
+
+| Cut | Time saved | Figures | Taken |
+|---|---|---|---|
+| Lock bench judged over cycles 100 to 164, run of 1360 ns instead of 1840 ns (Lock bench, below) | a quarter of each lock run, about 900 CPU-seconds of CI's 25,500 | static error within 0.2 ps at the five corners, the rest unchanged | yes |
+| `.options bypass=1`, locked bench at tt, sample 1 | 19% of the analysis time (133 s against 165 s) | the acquisition moved: tap 8's error in cycle 2 went from +23 to -36 ps and its peak from 453 to 373 ps, lock_cycles from 23 to 17, the static error from 3.27 to 2.64 ps and an interval by 2.3 ps | no |
+| `.options itl4=40`, same run | none: the same 91,484 iterations and 5,198 rejected points, so the rejections are truncation-error ones | none | no |
+| STOP held high in the locked bench, so that the latch masters hold instead of following the taps | 12% | static error from 3.27 to 1.54 ps: the latch state changes the taps' load | no |
+| supply_step from a filter precharged by supply (1.00 V at 1.62 V, 0.80 V at 1.8 V, 0.71 V at 1.98 V), step at 320 ns, run of 440 ns (tt, ss_cold, ff_hot) | about a quarter | the loop still rang into the step: tap 8's error moved by 26 ps at ff_hot over the ten cycles before it | no |
+
+In the locked run at tt the phase latches and the decoder take 30% of the time (124 s against 178 s with them left out, a check only), and ngspice's model files load in 0.3 s, so what is left is device evaluation at about 4.3 Newton iterations a time point. With the lock bench's cut the spec group's work comes to about 24,600 CPU-seconds at the speeds of the run of commit b241deb, 51 minutes on eight cores, and no further cut was found that leaves every row's bench as strict and its figures where they are.
 
 The clean-clone CI run of commit 2f1550e (2026-12-25, empty HOME, nothing else of ours on the 8-core machine) was green in 3535 s (59 minutes): 3389 s for the spec group of `signoff/dll.toml` and 47 s for its planted faults, with SIGNOFF OPEN for the loop (only pump_charge and pump_charge_sigma fail, both pending), SIGNOFF PASS for the drawn line, and every figure equal to those of the runs of e619ff3 and b241deb below. That commit differs from e619ff3 only in documentation and in the text of `signoff/pending`.
 
@@ -423,6 +450,19 @@ At 2160 ns and tt, xtrtol 7 gave -26.58 ps against -28.12 ps, lock at cycle 43 a
 - The locked and supply_step benches run at trtol 7, so their phase error at tt is about 2.2 ps from the reference and a tap interval up to 1.7 ps. Running them at trtol 1 would double their cost (24,109 against 11,427 points) and move those figures by that much, so it is left open.
 
 ## Lock bench
+
+The judged window, the power window and the stops now lie 60 cycles earlier again, and the run ends at 1360 ns instead of 1840 ns. In the lock runs at ss_cold and ff_hot of the 1840 ns bench (2026-12-25, through `signoff sim`, cells of commit a3d7234) tap 8 held within a few ps of its static error from about cycle 72 at both corners (at ss_cold +5 to +10 ps cycle by cycle from cycle 64), LOCK rose at cycles 96 and 93, and the mean error over cycles 100 to 164 was +7.17 and +15.83 ps against +7.18 and +15.91 ps over the judged window of cycles 160 to 224. The phase error and codes are now judged over cycles 100 to 164, power over 104 to 136, the sixteen stops start 1.4 ns after REF edge 143 (cycle 140), and LOCK must be high by cycle 150, earlier than the lock_time row's 200 cycles. The shorter bench at the five corners (same day, same cells):
+
+| Lock bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| phase_error_ps, 1840 ns (CI run of commit b241deb) | +3.4 | +7.2 | 0.0 | +0.8 | +15.9 |
+| phase_error_ps, 1360 ns | +3.49 | +7.08 | +0.18 | +0.99 | +15.91 |
+| lock_cycles, both | 39 | 48 | 37 | 43 | 50 |
+| function_errors, 1360 ns | 0 | 0 | 0 | 0 | 0 |
+
+Power at tt was 0.8785 mW (0.879 before), K and vctrl did not move, and 16 codes were checked at every corner. The variants of `make records` take the same timing from the deck.
+
+Before that change:
 
 The judged window, the power window and the stops lie 40 cycles earlier than before, and the run ends at 1840 ns instead of 2160 ns. LOCK is still judged at cycle 200. Power is averaged over cycles 164 to 196, before any stop edge. The sixteen stops start 1.4 ns after REF edge 203 (cycle 200), at the same phase of REF as before, so each stays mid-bin. The judged window (cycles 160 to 224) holds 40 quiet cycles and the 24 cycles with stops, as the old window (200 to 264) did.
 
