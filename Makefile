@@ -70,6 +70,8 @@ records: deps rtl $(GDS) bench/records/lock_duty45.sp bench/records/relock_duty5
 	  $(SIGNOFF) sim $(RECORDS) floor --corner $$corner --out build/records/floor_$$corner | tee build/records/floor_$$corner.txt; done
 	for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
 	  $(SIGNOFF) sim $(RECORDS) ctrl_inputs --corner $$corner --out build/records/ctrl_inputs_$$corner | tee build/records/ctrl_inputs_$$corner.txt; done
+	$(SIGNOFF) sim $(RECORDS) power --corner tt --out build/records/power | tee build/records/power.txt
+	$(SIGNOFF) sim $(RECORDS) inbuf_trip --corner tt,ss_cold --samples 60 --out build/records/inbuf_trip | tee build/records/inbuf_trip.txt
 
 # CROSSINGS OF THE SPECIFICATION'S RANGES, OUTSIDE CI
 CROSSINGS := bench/records/crossings.toml

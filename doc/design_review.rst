@@ -177,8 +177,8 @@ Findings on the drawn line
    * - 20
      - CI's 16 seeds understate the static error's spread. Locked runs of commit cdbb406 outside CI with another draw of 16 samples gave a signed sigma of 11.0 ps at ss_cold and 12.3 ps at ss_hot against CI's 5.7 and 5.9 ps, and a worst sample of 25.1 and 26.4 ps.
      - medium
-     - Open for the 64-sample records. The datasheet's budget takes its random terms from the pump bench's 16 samples at tt (balancing skew sigma 12.0 ps) and the locked bench's, and says that the two disagree.
-     - Not yet.
+     - ``make spread`` records the locked bench over 64 samples at tt and ss_cold, the first 16 being CI's, and prints the signed error's sigma with its 90% interval: 7.1 ps at tt (6.2 to 8.3) and 7.9 ps at ss_cold (6.9 to 9.2), worst samples 17.1 and 25.3 ps, against 5.1 and 5.8 ps over CI's 16 (runs of 2026-12-25). The datasheet's budget takes its random part from that record, with a line of its own for the input buffers' offset on slow tap edges (DC trips over 60 samples in ``make records``, over the taps' slopes: 6.6 ps at tt). The row of the project's own phase_error_mismatch_ss holds the 60 ps limit in every sample at ss_cold and ss_hot.
+     - phase_error_mismatch_ss in CI; ``make spread`` and ``make records``, recorded in the design notes and the datasheet.
    * - 21
      - The detector and pump gain near alignment is 2 to 3.5 times the large-signal gain, so a model with charge = I times skew gets the last cycles of lock wrong.
      - medium
@@ -187,8 +187,8 @@ Findings on the drawn line
    * - 22
      - Power margin 47 uW at tt, the detector a quarter of the core.
      - medium
-     - Open. The phase latch's wider input inverter (finding 27) took 25 uW more, and the lock bench reads 0.879 mW (CI run of commit b241deb). The controller, RTL in the benches, draws 0.204 mW more in the stock flow's report at tt.
-     - power in CI; power deck by block (``make records``).
+     - Open. The phase latch's wider input inverter (finding 27) took 25 uW more, and the lock bench reads 0.879 mW (CI run of commit b241deb). The controller, RTL in the benches, draws 0.204 mW more in the stock flow's report at tt. The power deck now splits the detector's input buffers: 80.5 uW of its 231.8 uW, of which the first inverters on the slow taps draw 36.9 uW and pass 14.5 uW straight through as crossover current (run of 2026-12-25, design notes).
+     - power in CI; power deck by block with the input buffers inverter by inverter (``make records``).
    * - 23
      - Tap 4's route crosses the mirror column (2.8 fF against 2.0 fF).
      - low

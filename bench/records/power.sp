@@ -63,6 +63,14 @@ xbus7 TAP7 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xbus8 TAP8 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 .save v(vdd_ref) v(vctrl) i(vref_dd) i(vline_dd) i(vpfd_dd) i(vcp_dd) i(vflt_dd) i(vsmp_dd) i(vlat_dd) i(vbench)
+* The detector's two input buffers, inverter by inverter: each PMOS carries
+* all that its inverter draws from the supply, the current that charges its
+* output and the crossover current while its slow input passes mid-rail.
+* The crossover current of a first inverter is the smaller of its PMOS and
+* NMOS currents at each time point, the part that flows through both.
+.save @m.xpfd.xbref.xp1.msky130_fd_pr__pfet_01v8[id] @m.xpfd.xbref.xp2.msky130_fd_pr__pfet_01v8[id]
++ @m.xpfd.xbfb.xp1.msky130_fd_pr__pfet_01v8[id] @m.xpfd.xbfb.xp2.msky130_fd_pr__pfet_01v8[id]
++ @m.xpfd.xbref.xn1.msky130_fd_pr__nfet_01v8[id] @m.xpfd.xbfb.xn1.msky130_fd_pr__nfet_01v8[id]
 * trtol 2 and KLU, as in the loop benches (design notes)
 .options trtol=2 klu
 .tran 100p 660n
@@ -80,6 +88,18 @@ meas tran ismp  avg i(vsmp_dd)  from=400n to=656n
 meas tran ilat  avg i(vlat_dd)  from=400n to=656n
 meas tran iload avg i(vbench)   from=400n to=656n
 meas tran vlocked avg v(vctrl)  from=400n to=656n
+meas tran iref_in1 avg @m.xpfd.xbref.xp1.msky130_fd_pr__pfet_01v8[id] from=400n to=656n
+meas tran iref_in2 avg @m.xpfd.xbref.xp2.msky130_fd_pr__pfet_01v8[id] from=400n to=656n
+meas tran ifb_in1  avg @m.xpfd.xbfb.xp1.msky130_fd_pr__pfet_01v8[id] from=400n to=656n
+meas tran ifb_in2  avg @m.xpfd.xbfb.xp2.msky130_fd_pr__pfet_01v8[id] from=400n to=656n
+let ip_ref = abs(@m.xpfd.xbref.xp1.msky130_fd_pr__pfet_01v8[id])
+let in_ref = abs(@m.xpfd.xbref.xn1.msky130_fd_pr__nfet_01v8[id])
+let ix_ref = (ip_ref + in_ref - abs(ip_ref - in_ref))/2
+let ip_fb = abs(@m.xpfd.xbfb.xp1.msky130_fd_pr__pfet_01v8[id])
+let in_fb = abs(@m.xpfd.xbfb.xn1.msky130_fd_pr__nfet_01v8[id])
+let ix_fb = (ip_fb + in_fb - abs(ip_fb - in_fb))/2
+meas tran iref_cross avg ix_ref from=400n to=656n
+meas tran ifb_cross  avg ix_fb  from=400n to=656n
 let supply = v(vdd_ref)[0]
 let refbuf_uw = -iref*supply*1e6
 let line_uw = -iline*supply*1e6
@@ -90,6 +110,16 @@ let sampler_uw = -ismp*supply*1e6
 let latches_uw = -ilat*supply*1e6
 let core_uw = refbuf_uw + line_uw + detector_uw + pump_uw + filter_uw + sampler_uw + latches_uw
 let bench_loads_uw = -iload*supply*1e6
+* the PMOS drain current flows from the supply into the inverter's output
+let inbuf_ref_first_uw = abs(iref_in1)*supply*1e6
+let inbuf_ref_second_uw = abs(iref_in2)*supply*1e6
+let inbuf_fb_first_uw = abs(ifb_in1)*supply*1e6
+let inbuf_fb_second_uw = abs(ifb_in2)*supply*1e6
+let inbufs_uw = inbuf_ref_first_uw + inbuf_ref_second_uw + inbuf_fb_first_uw + inbuf_fb_second_uw
+let inbuf_ref_crossover_uw = iref_cross*supply*1e6
+let inbuf_fb_crossover_uw = ifb_cross*supply*1e6
 print refbuf_uw line_uw detector_uw pump_uw filter_uw sampler_uw latches_uw core_uw bench_loads_uw vlocked
+print inbuf_ref_first_uw inbuf_ref_second_uw inbuf_fb_first_uw inbuf_fb_second_uw inbufs_uw
+print inbuf_ref_crossover_uw inbuf_fb_crossover_uw
 .endc
 .end

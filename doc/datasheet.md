@@ -26,16 +26,20 @@ The detector's input buffer on tap 0 answers 7 to 30 ps later than the one on ta
 
 ### Random part, 1 sigma
 
-The random terms come from 16 mismatch samples. For 16 samples the 90% confidence interval of a sigma spans 0.78 to 1.44 times the figure.
+The locked loop's spread comes from the locked bench over 64 mismatch samples at tt and ss_cold (`make spread`, runs of 2026-12-25 through `signoff sim` on the cells of commit a3d7234; the first 16 samples are CI's). The parts come from the pump bench's 16 samples at tt (CI run) and from DC trips of the detector's input buffers over 60 samples (`make records`, runs of 2026-12-25). For 64 samples the 90% confidence interval of a sigma spans 0.87 to 1.17 times the figure, for 16 samples 0.78 to 1.44, and for 60 samples 0.87 to 1.18.
 
-| Term | Sigma | Bench |
-|---|---|---|
-| Charge pump and detector (`pump_skew_ps`) | 4.9 ps | pump, 16 samples at tt |
-| Input paths, with the stage mismatch that shapes tap 8's and tap 0's edges (`input_path_ps`) | 9.0 ps | pump, 16 samples at tt |
-| Balancing skew at the taps (`balance_skew_ps`) | 12.0 ps | pump, 16 samples at tt |
-| Static phase error of the locked loop, signed | 5.1 ps at tt, 5.8 at ss_cold, 6.6 at ss_hot | locked, 16 samples at each corner |
+| Term | Sigma | 90% interval | Bench |
+|---|---|---|---|
+| Static phase error of the locked loop, signed | 7.1 ps at tt, 7.9 ps at ss_cold | 6.2 to 8.3 ps, 6.9 to 9.2 ps | locked, 64 samples (`make spread`) |
+| The same over CI's 16 samples | 5.1 ps at tt, 5.8 at ss_cold, 6.6 at ss_hot | 4.0 to 7.3 ps at tt | locked, 16 samples (CI run) |
+| Detector input buffers' offset on slow tap edges (estimate) | 6.6 ps at tt, 5.6 ps at ss_cold | | inbuf_trip, 60 samples, over the taps' slopes |
+| Input paths, with the stage mismatch that shapes tap 8's and tap 0's edges (`input_path_ps`) | 9.0 ps | 7.0 to 12.9 ps | pump, 16 samples at tt |
+| Charge pump and detector (`pump_skew_ps`) | 4.9 ps | 3.8 to 7.0 ps | pump, 16 samples at tt |
+| Balancing skew at the taps (`balance_skew_ps`) | 12.0 ps | 9.3 to 17.2 ps | pump, 16 samples at tt |
 
-The input paths dominate the random part: each buffer's first inverter turns its threshold offset into a time offset on a slow tap edge (DC trip sigma 2.6 mV at tt and 2.8 mV at ss_cold over 60 copies, design notes), and the stage mismatch moves the edge shapes that it sees. Those two are not separated here. The balancing skew's sigma of 12.0 ps is above the root sum square of its two parts (10.2 ps), so they are correlated in these samples. It is also twice the locked loop's signed sigma, and the 90% intervals of the two (9.4 to 17.2 ps against 4.0 to 7.3 ps) do not overlap. Locked runs outside CI on commit cdbb406 with another draw of samples gave a signed sigma of 11.0 ps at ss_cold and 12.3 ps at ss_hot (design review table, findings on the drawn line), so we take 12 ps as the random part's sigma until a 64-sample record is made. The spread of the net charge itself is 25.9 ps against the 15 ps of the project's own row pump_charge_sigma (pending). The worst locked sample is 12.6 ps at tt, 18.9 ps at ss_cold and 13.7 ps at ss_hot, against the specification's 60 ps.
+The buffers' line is an estimate: each buffer's first inverter trips with a sigma of 3.5 mV (tap 0's buffer) and 3.8 mV (tap 8's) at tt and 3.6 and 3.9 mV at ss_cold, independently, and a rising tap crosses mid-rail at 0.73 mV/ps (tap 0) and 0.84 mV/ps (tap 8) at tt and 0.92 and 0.98 mV/ps at ss_cold (lock bench, runs of 2026-12-25). Each trip over its tap's slope, taken in root sum square, gives the sigma of the time offset between the two input paths. It accounts for about half the variance of the input paths' 9.0 ps; the rest is the stage mismatch that shapes the two taps' edges.
+
+The 64-sample record puts the locked loop's sigma at 7.1 ps at tt and 7.9 ps at ss_cold, with a mean of +2.2 and +5.5 ps and a worst sample of 17.1 and 25.3 ps. CI's first 16 samples read 5.1 and 5.8 ps and lie at the low end of those intervals. The budget takes the 64-sample figures: at ss_cold the mean and three sigma come to about 29 ps, against the specification's 60 ps. The pump bench's balancing skew spreads with 12.0 ps over its 16 samples at tt, above the locked loop's 64-sample interval at tt (6.2 to 8.3 ps); the cause of the difference between the two benches was not traced. The spread of the net charge itself is 25.9 ps against the 15 ps of the project's own row pump_charge_sigma (pending). The worst locked sample in CI's draw is 12.6 ps at tt, 18.9 ps at ss_cold and 13.7 ps at ss_hot.
 
 ### Tap intervals
 
@@ -118,6 +122,8 @@ The lock bench reads the supply current of dll_top over 32 locked cycles at tt. 
 | Reference buffer | 22.0 uW |
 | Line with its bias and tap dummies | 470.3 uW |
 | Detector with its input buffers | 231.8 uW |
+| of which the two input buffers | 80.5 uW |
+| of which their first inverters, on the taps | 36.9 uW, 14.5 uW of it crossover current |
 | Charge pump | 38.1 uW |
 | Sampler | 23.2 uW |
 | Nine phase latches | 89.4 uW |
@@ -125,7 +131,7 @@ The lock bench reads the supply current of dll_top over 32 locked cycles at tt. 
 | dll_top, lock bench (row power) | 878.6 uW |
 | Lock controller, stock flow at tt (not in the row) | 204.2 uW |
 
-The block figures come from the power deck (runs of 2026-12-24 through `signoff sim`, extracted line). The controller's figure comes from `flow/run.py` run on commit 512e96f (OpenROAD's report_power on the routed netlist with its extracted parasitics, sky130_fd_sc_hd at tt, 1.8 V and 25 C, with `late`, `slip` and RESETB still). The flip-flops and the clock tree take 99% of it. The specification's row counts the transistors alone. With the controller the IP would draw about 1.08 mW at tt.
+The block figures come from the power deck (runs of 2026-12-24 through `signoff sim`, extracted line), and the input buffers' from the same deck on 2026-12-25, which reads each inverter's PMOS current and takes the crossover current as the smaller of the PMOS and NMOS currents at each time point. The controller's figure comes from `flow/run.py` run on commit 512e96f (OpenROAD's report_power on the routed netlist with its extracted parasitics, sky130_fd_sc_hd at tt, 1.8 V and 25 C, with `late`, `slip` and RESETB still). The flip-flops and the clock tree take 99% of it. The specification's row counts the transistors alone. With the controller the IP would draw about 1.08 mW at tt.
 
 ## Fine code
 

@@ -210,6 +210,15 @@ The power deck (`power`) locks dll_core at tt from the typical locked voltage an
 
 The bench's own loads drew 4.0 uW more. The same deck at trtol 7 on commit 870f822 read 847.1 uW. With the tap dummies as inverters (commit c2aba2d) it read 954.4 uW, the line alone 564.2 uW, and with the input buffers and dummies at twice that area 1171.2 uW. The detector drew 140 uW in its first design (AOI reset, input buffers at L = 0.5 um) and draws about 90 uW more now. Its flip-flop outputs and pulse drivers are larger and its input buffers have a short-L PMOS; the share of each was not measured.
 
+The deck now also reads the detector's two input buffers inverter by inverter, from each PMOS's drain current, and the crossover current of each first inverter as the smaller of its PMOS and NMOS currents at each time point (run of 2026-12-25 through `signoff sim`, cells of commit a3d7234; every block figure above came out the same):
+
+| Input buffer | First inverter, on the tap | of which crossover | Second inverter |
+|---|---|---|---|
+| On tap 0 (ref_buf) | 18.9 uW | 7.7 uW | 22.0 uW |
+| On tap 8 (fb_buf) | 18.0 uW | 6.8 uW | 21.6 uW |
+
+The two buffers draw 80.5 uW, a third of the detector. Their first inverters take the slow tap edges, and 14.5 uW of their 36.9 uW flows straight through while the tap passes mid-rail; the rest charges the second inverter's wide gates. The second inverters drive ref_buf and fb_buf: the detector's flip-flops, the sampler, and the controller's clock buffer or its dummy.
+
 ## Loop gain
 
 K comes from the lock bench's acquisition transient, as one less the median ratio of successive phase errors between 60 ps and 1.5 ns (the figure loop_gain). In the CI run of commit b8ea294 K is 0.176 at tt, 0.112 at ss_cold, 0.198 at ss_hot, 0.127 at ff_cold and 0.156 at ff_hot, inside the 0.12 to 0.24 aimed at except at ss_cold. The 45% and 55% duty runs at ss_cold read 0.075 and 0.030 from the same transient measure while locking in 47 and 49 cycles. The readings at ss_cold differ by more than duty alone seems to explain, so the measure may be coarse there; that was not checked. With the first detector and pump K was 0.19 at tt, 0.09 to 0.11 at ss and 0.36 to 0.40 at ff.
@@ -312,6 +321,21 @@ The ctrl_inputs deck (`flow/ctrl_inputs.sp`, `make records`) times `late`, `slip
 | ff_hot | 0.069 to 0.091 ns | 0.045 ns | 0.076 ns |
 
 The flow's clock tree adds about 0.5 ns at ss, so both inputs change just before their clock at the flip-flops. The flow's SDC bounds them at these figures rounded outward to 10 ps (late 0.05 to 0.19 ns, slip 0.04 to 0.10 ns).
+
+## Spread of the static error over 64 samples
+
+`make spread` runs the locked bench over 64 mismatch samples at tt and ss_cold, whose first 16 are CI's, and `bench/records/spread.py` prints the signed static error's sigma with its 90% interval. Runs of 2026-12-25 through `signoff sim` on the cells of commit a3d7234; the tt samples and the ss_cold samples ran as two invocations (`--corner tt` within the target's run, then `--corner ss_cold`), with the same seeds as the target's one invocation:
+
+| Corner | Samples | Mean | Sigma (90% interval) | Worst sample | Intervals | lock_cycles |
+|---|---|---|---|---|---|---|
+| tt | 64 | +2.17 ps | 7.08 ps (6.18 to 8.31) | +17.1 ps | 0.896 to 1.115 ns | 17 to 27 |
+| tt, CI's 16 | 16 | +0.77 ps | 5.10 ps (3.95 to 7.33) | +12.6 ps | | |
+| ss_cold | 64 | +5.51 ps | 7.86 ps (6.87 to 9.23) | +25.3 ps | 0.916 to 1.075 ns | 19 to 35 |
+| ss_cold, CI's 16 | 16 | +3.09 ps | 5.81 ps (4.50 to 8.34) | +18.9 ps | | |
+
+CI's draw lies at the low end of the larger record's intervals, as the review found. Every sample holds the specification's limits with room: 25.3 ps against 60, intervals within 0.12 ns of 1 ns, lock by cycle 35 against 60.
+
+The detector's input buffers were tripped in DC over 60 mismatch samples (`inbuf_trip` in `make records`, same day and cells), both taps rising together through mid-rail with the detector disarmed: the first inverter's trip has a sigma of 3.49 mV on tap 0's buffer and 3.80 mV on tap 8's at tt, 3.58 and 3.90 mV at ss_cold, and their difference 5.16 and 5.30 mV, so the two are independent. Over the rising taps' slopes at mid-rail in the lock bench (0.73 and 0.84 mV/ps at tt, 0.92 and 0.98 mV/ps at ss_cold) that is a time offset between the two input paths with a sigma of 6.6 ps at tt and 5.6 ps at ss_cold. The datasheet had quoted 2.6 and 2.8 mV for the trip sigma without a run in these notes behind it; the figures above replace them.
 
 ## Crossings
 
