@@ -28,13 +28,13 @@ The reference buffer's three inversions and the inverting S0 keep tap 0 in phase
 
 ## Results
 
-The figures come from the CI run of commit b241deb on a clean clone with an empty HOME, on 2026-12-24 ("CI run" below). Every transient bench runs at trtol 2 with KLU (design notes). The line, dll_vcdl, is drawn and every bench simulates its extraction; the other blocks are schematics with junction areas and estimated routes. `doc/datasheet.md` opens with the static phase error budget and gives the ports, the model's agreement, the power by block, the code join and the plots.
+The figures come from the CI run of commit bd06613 on a clean clone with an empty HOME, on 2026-12-25 ("CI run" below). Every transient bench runs at trtol 2 with KLU (design notes). The line, dll_vcdl, is drawn and every bench simulates its extraction; the other blocks are schematics with junction areas and estimated routes. `doc/datasheet.md` opens with the static phase error budget and gives the ports, the model's agreement, the power by block, the code join and the plots.
 
 | Row | Limit | Figure | Netlist | Run |
 |---|---|---|---|---|
 | function_tt | 0 errors | 0 (16 codes, LOCK, tap-0 phase) at tt | extracted line | CI run |
 | function | 0 errors at every corner | 0 at every corner | extracted line | CI run |
-| phase_error | at most 40 ps | 3.4 ps at tt, 7.2 at ss_cold, 0.0 at ss_hot, 0.8 at ff_cold, 15.9 at ff_hot | extracted line | CI run |
+| phase_error | at most 40 ps | 3.5 ps at tt, 7.1 at ss_cold, 0.2 at ss_hot, 1.0 at ff_cold, 15.9 at ff_hot | extracted line | CI run |
 | lock_time | at most 200 cycles | 37 to 50 over the corners | extracted line | CI run |
 | vctrl_low, vctrl_high | 0.35 V to VDD - 0.35 V | 0.71 to 1.05 V over the corners | extracted line | CI run |
 | power | at most 0.9 mW | 0.879 mW at tt (the controller, RTL in the benches, draws 0.204 mW more in the stock flow's report) | extracted line | CI run |

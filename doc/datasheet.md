@@ -2,7 +2,7 @@
 
 moccasin-taps is an eight-phase delay-locked loop for the column-parallel single-slope ADCs of a CMOS image sensor on SKY130. It locks eight current-starved stages to one period of the 125 MHz column counter clock, so the taps lie 1 ns apart, and one column's phase latches turn the comparator's stop edge into three fine bits below the counter.
 
-Unless a line names another run, every figure below comes from the CI run of commit b241deb on a clean clone with an empty HOME, on 2026-12-24 ("CI run"). The line (dll_vcdl) is drawn and every transistor bench simulates its extraction. The other blocks are schematics with junction areas and estimated wire loads. A positive phase error means that tap 8 is late.
+Unless a line names another run, every figure below comes from the CI run of commit bd06613 on a clean clone with an empty HOME, on 2026-12-25 ("CI run"). Its figures equal those of the CI run of commit b241deb (2026-12-24) except the lock bench's static error, which is now judged over cycles 100 to 164 (design notes, Lock bench). The line (dll_vcdl) is drawn and every transistor bench simulates its extraction. The other blocks are schematics with junction areas and estimated wire loads. A positive phase error means that tap 8 is late.
 
 ## Static phase error budget
 
@@ -19,8 +19,8 @@ The loop stops where the pump's net charge per cycle is zero. We split the stati
 | Charge pump and detector (`pump_skew_ps`) | -11.6 ps | +0.4 ps | -18.1 ps | -12.4 ps | -16.1 ps | pump |
 | Input paths and tap loading (`input_path_ps`, sign turned) | +14.0 ps | +6.8 ps | +17.7 ps | +11.5 ps | +29.6 ps | pump |
 | Balancing skew at the taps, the sum (`balance_skew_ps`) | +2.4 ps | +7.2 ps | -0.4 ps | -0.9 ps | +13.5 ps | pump |
-| Loop remainder | +1.0 ps | 0.0 ps | +0.4 ps | +1.7 ps | +2.4 ps | lock less pump |
-| Static phase error (`phase_error_ps`) | +3.4 ps | +7.2 ps | +0.0 ps | +0.8 ps | +15.9 ps | lock |
+| Loop remainder | +1.1 ps | -0.1 ps | +0.6 ps | +1.9 ps | +2.4 ps | lock less pump |
+| Static phase error (`phase_error_ps`) | +3.5 ps | +7.1 ps | +0.2 ps | +1.0 ps | +15.9 ps | lock |
 
 The detector's input buffer on tap 0 answers 7 to 30 ps later than the one on tap 8, and the pump balances with fb_buf 12 to 18 ps early at four corners. The two largely cancel. At ff_hot the input paths part by 30 ps and leave tap 8 13.5 ps late, and at ss_cold the pump alone is balanced near zero skew while the input paths leave 7 ps. The pump's net charge of aligned taps, over the DN current, is -8.4 ps at tt, -27.1 at ss_cold, +1.5 at ss_hot, +2.4 at ff_cold and -29.0 at ff_hot, against the ±10 ps of the project's own row pump_charge, which is missed at ss_cold and ff_hot (pending). Near alignment the charge moves by 2.2 to 4.1 ps for each ps of skew, so the loop cancels it with a skew that is 2 to 4 times smaller. The two input buffers are equal, and the share of the taps' loads in the input-path term is not separated from that of the stages that drive them.
 
@@ -77,7 +77,7 @@ Each row is the specification's, with the worst figure over the corners that it 
 |---|---|---|---|
 | function_tt | 0 errors at tt | 0 (16 codes, LOCK, tap-0 phase) | extracted |
 | function | 0 errors at every corner | 0 at every corner | extracted |
-| phase_error | at most 40 ps | 3.4 ps at tt, 7.2 at ss_cold, 0.0 at ss_hot, 0.8 at ff_cold, 15.9 at ff_hot | extracted |
+| phase_error | at most 40 ps | 3.5 ps at tt, 7.1 at ss_cold, 0.2 at ss_hot, 1.0 at ff_cold, 15.9 at ff_hot | extracted |
 | phase_error_mismatch | at most 60 ps in the worst sample | 12.6 ps at tt, 18.9 at ss_cold, 13.7 at ss_hot (16 samples each) | extracted |
 | lock_time | at most 200 cycles | 37 to 50 | extracted |
 | startup | at most 200 cycles from a supply ramp | 37 to 50 | extracted |
@@ -188,7 +188,7 @@ The relock deck (`make records`) locks dll_top from reset, stops REF for 1 us, a
 
 ## Plots
 
-`doc/plots.py` makes the first three plots from the CI run's folders (`python3 doc/plots.py build/signoff/dll/spec --source "CI run of commit b241deb"`), and `layout/plot.py` renders the layout picture from the GDS that `make layout` draws.
+`doc/plots.py` makes the first three plots from the CI run's folders (`python3 doc/plots.py build/signoff/dll/spec --source "CI run of commit bd06613"`), and `layout/plot.py` renders the layout picture from the GDS that `make layout` draws.
 
 ![Lock transient at the five corners](lock_transient.png)
 

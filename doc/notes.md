@@ -381,6 +381,22 @@ Cuts tried against the 45 minutes on 2026-12-25, each a single run through `sign
 
 In the locked run at tt the phase latches and the decoder take 30% of the time (124 s against 178 s with them left out, a check only), and ngspice's model files load in 0.3 s, so what is left is device evaluation at about 4.3 Newton iterations a time point. With the lock bench's cut the spec group's work comes to about 24,600 CPU-seconds at the speeds of the run of commit b241deb, 51 minutes on eight cores, and no further cut was found that leaves every row's bench as strict and its figures where they are.
 
+The clean-clone CI run of commit bd06613 (2026-12-25, empty HOME, nothing else of ours on the 8-core machine) was green in 2947 s (49 minutes): 2835 s for the spec group of `signoff/dll.toml` and 33 s for its planted faults, with `signoff/vcdl.toml` (236 s for its spec group) beside it. SIGNOFF OPEN for the loop (only pump_charge and pump_charge_sigma fail, both pending) and SIGNOFF PASS for the drawn line. Every figure equals that of the run of commit b241deb except the lock bench's static error (+3.49, +7.08, +0.18, +0.99 and +15.91 ps), and the new row phase_error_mismatch_ss reads 18.9 ps at ss_cold and 13.7 ps at ss_hot. The single-thread runs, read from the run folders as the time from each run's command file to its log's last write:
+
+| Bench | Runs | Each | Sum |
+|---|---|---|---|
+| locked (690 ns) | 48 | 142 to 231 s | 8378 s |
+| linearity | 81 | 27 to 82 s | 3269 s |
+| lock (1360 ns, xtrtol 2) | 5 | 511 to 667 s | 2918 s |
+| startup (1990 ns, xtrtol 2) | 5 | 438 to 573 s | 2642 s |
+| pump | 21 | 60 to 142 s | 2207 s |
+| model_lock | 5 | 279 to 515 s | 1787 s |
+| supply_step (600 ns) | 5 | 130 to 202 s | 757 s |
+| jitter | 5 | 40 to 57 s | 246 s |
+| ctrl_flow, arming, ctrl_bench, ctrl_reset | 8 | | 131 s |
+
+The sum is 22,334 s, 2792 s on eight cores. The lock bench took 18% less than in the run of commit b241deb (3538 s), and the benches that did not change took 4 to 27% less (locked 8378 s against 8760 s, model_lock 1787 s against 2449 s), so most of the 7 to 10 minutes gained against the last three runs is the machine's own speed, which moved by that much between runs before (below). At the speeds of the run of commit b241deb the same work would take about 53 minutes. Either way it is above the 45 minutes aimed at, and at twice the time on a busy machine it would take 98 to 106 minutes, within CI's hard limit of 120.
+
 The clean-clone CI run of commit 2f1550e (2026-12-25, empty HOME, nothing else of ours on the 8-core machine) was green in 3535 s (59 minutes): 3389 s for the spec group of `signoff/dll.toml` and 47 s for its planted faults, with SIGNOFF OPEN for the loop (only pump_charge and pump_charge_sigma fail, both pending), SIGNOFF PASS for the drawn line, and every figure equal to those of the runs of e619ff3 and b241deb below. That commit differs from e619ff3 only in documentation and in the text of `signoff/pending`.
 
 The clean-clone CI run of commit e619ff3 (2026-12-24, empty HOME, nothing else of ours on the 8-core machine) was green in 3755 s (63 minutes), with SIGNOFF OPEN for the loop (only the pending rows pump_charge and pump_charge_sigma fail) and SIGNOFF PASS for the drawn line. Its spec group took 3630 s and its planted faults 46 s. Every figure in both configurations' values.csv equals that of the run of commit b241deb below, and the controller's flow printed 204.18 uW at typical. Its runs took 10 to 20% longer than the same runs of b241deb (locked 10,038 s in sum against 8,760 s, lock 4,208 s against 3,538 s), with the same decks, so the machine's own speed moved by that much between the two runs. This is 18 minutes above the 45 aimed at and, at twice the time on a busy machine, within CI's hard limit of 120 minutes by only a few minutes.
