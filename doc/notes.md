@@ -381,6 +381,8 @@ Cuts tried against the 45 minutes on 2026-12-25, each a single run through `sign
 
 In the locked run at tt the phase latches and the decoder take 30% of the time (124 s against 178 s with them left out, a check only), and ngspice's model files load in 0.3 s, so what is left is device evaluation at about 4.3 Newton iterations a time point. With the lock bench's cut the spec group's work comes to about 24,600 CPU-seconds at the speeds of the run of commit b241deb, 51 minutes on eight cores, and no further cut was found that leaves every row's bench as strict and its figures where they are.
 
+The clean-clone CI run of commit 8681bdb (2026-12-25, empty HOME, nothing else of ours on the 8-core machine), which adds only documentation and the remade plots to bd06613, was green in 2855 s (48 minutes): 2749 s for the spec group of `signoff/dll.toml`, 31 s for its planted faults and 240 s for the spec group of `signoff/vcdl.toml` beside it, with every value in values.csv equal to that of the run of bd06613 below. This commit, which adds this paragraph alone, has had no CI run of its own.
+
 The clean-clone CI run of commit bd06613 (2026-12-25, empty HOME, nothing else of ours on the 8-core machine) was green in 2947 s (49 minutes): 2835 s for the spec group of `signoff/dll.toml` and 33 s for its planted faults, with `signoff/vcdl.toml` (236 s for its spec group) beside it. SIGNOFF OPEN for the loop (only pump_charge and pump_charge_sigma fail, both pending) and SIGNOFF PASS for the drawn line. Every figure equals that of the run of commit b241deb except the lock bench's static error (+3.49, +7.08, +0.18, +0.99 and +15.91 ps), and the new row phase_error_mismatch_ss reads 18.9 ps at ss_cold and 13.7 ps at ss_hot. The single-thread runs, read from the run folders as the time from each run's command file to its log's last write:
 
 | Bench | Runs | Each | Sum |
