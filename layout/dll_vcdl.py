@@ -229,29 +229,29 @@ def starver_n(d, x0, node, bus_net="vbn"):
 
 # MIRROR FINGERS IN THE STARVER ROWS
 def mirror_p(d, x0, drain):
-    """A rail-tied dummy, then one starver finger from VDD to drain."""
-    nets = ["VDD", "VDD", drain]
+    """One starver finger from drain to VDD, then a rail-tied dummy."""
+    nets = [drain, "VDD", "VDD"]
     s = d.strip(x0, P_BOTTOM, STARVER_P_W, STARVER_P_L, nets)
     top = VBP_Y + 0.175
     for i in range(2):
         d.finger(s, i, P_BOTTOM - ENDCAP, top)
-    d.gate_pad(s.gates[1], VBP_Y)
-    d.gate_pad(s.gates[0], VBP_Y, mcon=False)
-    d.rect(LI, s.regions[0] - CUT / 2, VBP_Y - 0.175, s.gates[0] + CUT / 2, VBP_Y + 0.175)
+    d.gate_pad(s.gates[0], VBP_Y)
+    d.gate_pad(s.gates[1], VBP_Y, mcon=False)
+    d.rect(LI, s.gates[1] - CUT / 2, VBP_Y - 0.175, s.regions[2] + CUT / 2, VBP_Y + 0.175)
     for x in s.columns("VDD"):
         d.li_column(x, s.li_top - 0.1, NTAP_Y[0] + 0.05)
     return s
 
 
 def mirror_n(d, x0, drain):
-    nets = ["VSS", "VSS", drain]
+    nets = [drain, "VSS", "VSS"]
     s = d.strip(x0, N_TOP - STARVER_N_W, STARVER_N_W, STARVER_N_L, nets)
     bottom = VBN_Y - 0.175
     for i in range(2):
         d.finger(s, i, bottom, N_TOP + ENDCAP)
-    d.gate_pad(s.gates[1], VBN_Y)
-    d.gate_pad(s.gates[0], VBN_Y, mcon=False)
-    d.rect(LI, s.regions[0] - CUT / 2, VBN_Y - 0.175, s.gates[0] + CUT / 2, VBN_Y + 0.175)
+    d.gate_pad(s.gates[0], VBN_Y)
+    d.gate_pad(s.gates[1], VBN_Y, mcon=False)
+    d.rect(LI, s.gates[1] - CUT / 2, VBN_Y - 0.175, s.regions[2] + CUT / 2, VBN_Y + 0.175)
     for x in s.columns("VSS"):
         d.li_column(x, PTAP_Y[1] - 0.05, s.li_bottom + 0.1)
     return s
@@ -397,9 +397,8 @@ def build(name):
     _, _, _, _, _, pitch = stage_widths()
     left = 1.5
 
-    # STAGES AND THE MIRROR COLUMN BETWEEN S4 AND S5
-    bias_width = 2 * strip_width(2, STARVER_P_L) + strip_width(1, FLOOR_P_L) + 2 * GAP + 4 * 0.7 + 0.6
-    stage_x = [left + i * pitch + (bias_width if i >= 5 else 0.0) for i in range(10)]
+    # STAGES
+    stage_x = [left + i * pitch for i in range(10)]
     outputs = [f"tap{i}" for i in range(9)] + ["s9"]
     pads, spines = [], []
     for i, x in enumerate(stage_x):
@@ -412,42 +411,57 @@ def build(name):
     d.label("clkin", 0.3, TAP_Y)
     right = end_dummies(d, stage_x[-1] + pitch)
 
-    # MIRROR COLUMN
-    xb = left + 5 * pitch
-    pd = mirror_p(d, xb, "vbp")
-    pm = mirror_p(d, pd.x1 + GAP, "vbn")
-    nd = mirror_n(d, xb, "vbn")
-    d.li_column(pd.regions[2], pd.li_top - 0.1, VBP_Y + 0.175)
-    d.mcon(pd.regions[2], VBP_Y)
-    d.li_column(nd.regions[2], VBN_Y - 0.175, nd.li_bottom + 0.1)
-    d.mcon(nd.regions[2], VBN_Y)
+    # MIRROR COLUMN RIGHT OF THE END DUMMIES
+    # Every met2 track into the bias row comes down here, clear of the tap
+    # lines. The floor resistor's VDD end takes the first track.
+    tracks = [snap(right + 0.6 + i * 0.7) for i in range(5)]
+    t_vdd, t_ng, t_vbp, t_vbn, t_vss = tracks
 
     # floor pfet: gate and drain on VSS, source on ng
-    pg = d.strip(pm.x1 + GAP, P_BOTTOM, FLOOR_P_W, FLOOR_P_L, ["ng", "VSS"])
+    pg = d.strip(t_vss + 0.6, P_BOTTOM, FLOOR_P_W, FLOOR_P_L, ["ng", "VSS"])
     d.finger(pg, 0, TAP_Y - 0.175, pg.y1 + ENDCAP)
     d.gate_pad(pg.gates[0], TAP_Y, mcon=False)
     d.li_column(pg.regions[1], TAP_Y - 0.175, FLOOR_VSS_Y + 0.17)
     d.rect(LI, pg.gates[0] - CUT / 2, TAP_Y - 0.175, pg.regions[1] + CUT / 2, TAP_Y + 0.175)
 
-    tracks = [snap(pg.x1 + 0.6 + i * 0.7) for i in range(4)]
-    t_vss, t_ng, t_vbn, t_vbp = tracks
+    pm = mirror_p(d, pg.x1 + GAP, "vbn")
+    pd = mirror_p(d, pm.x1 + GAP, "vbp")
+    nd = mirror_n(d, pd.x0, "vbn")
+    d.li_column(pd.regions[0], pd.li_top - 0.1, VBP_Y + 0.175)
+    d.mcon(pd.regions[0], VBP_Y)
+    d.li_column(nd.regions[0], VBN_Y - 0.175, nd.li_bottom + 0.1)
+    d.mcon(nd.regions[0], VBN_Y)
+
     d.mcon(pg.regions[1], FLOOR_VSS_Y)
-    d.strap(pg.regions[1], t_vss, FLOOR_VSS_Y)
+    d.strap(t_vss, pg.regions[1], FLOOR_VSS_Y)
     d.via(t_vss, FLOOR_VSS_Y)
     d.via(t_vss, 0.1)
     d.track(t_vss, 0.1 - PAD / 2, FLOOR_VSS_Y + PAD / 2)
     d.mcon(pg.regions[0], FLOOR_NG_Y)
-    d.strap(pg.regions[0], t_ng, FLOOR_NG_Y)
+    d.strap(t_ng, pg.regions[0], FLOOR_NG_Y)
     d.via(t_ng, FLOOR_NG_Y)
-    d.mcon(pm.regions[2], VBN_PAD_Y)
-    d.strap(pm.regions[2], t_vbn, VBN_PAD_Y)
+    d.mcon(pm.regions[0], VBN_PAD_Y)
+    d.strap(t_vbn, pm.regions[0], VBN_PAD_Y)
     d.via(t_vbn, VBN_PAD_Y)
     d.via(t_vbn, VBN_Y)
     d.track(t_vbn, VBN_Y - PAD / 2, VBN_PAD_Y + PAD / 2)
     d.via(t_vbp, VBP_Y)
 
+    # V-TO-I AND FLOOR NFET ROW, END DUMMIES ON BOTH SIDES
+    x = t_vbp + 1.0
+    row = []
+    for nets, w, l in ((["VSS", "VSS"], V2I_W / V2I_NF, V2I_L),
+                       (alternate(V2I_NF, "nvs", "vbp"), V2I_W / V2I_NF, V2I_L),
+                       (["vbp", "nfs"], FLOOR_N_W, FLOOR_N_L),
+                       (["VSS", "VSS"], V2I_W / V2I_NF, V2I_L)):
+        s = d.strip(x, V2I_TOP - w, w, l, nets)
+        row.append(s)
+        x = s.x1 + GAP
+    dummy_l, vi, fl, dummy_r = row
+    d.rect(NSDM, dummy_l.x0 - IMPLANT, min(s.y0 for s in row) - IMPLANT, dummy_r.x1 + IMPLANT, V2I_TOP + IMPLANT)
+
     # RAILS, TAPS, WELL, IMPLANTS
-    width = right + 1.5
+    width = max(pd.x1, nd.x1, dummy_r.x1) + 1.5
     d.tap_row(0.6, width - 0.3, *PTAP_Y)
     d.tap_row(0.6, width - 0.3, *NTAP_Y)
     d.rect(MET1, 0.6, VSS_RAIL_Y[0], width - 0.3, VSS_RAIL_Y[1])
@@ -469,7 +483,7 @@ def build(name):
     floor_gate = segments(FLOOR_GATE_SQUARES)
     floor_source = segments(FLOOR_SOURCE_SQUARES)
     count = degeneration + floor_gate + floor_source
-    ys, (head_l, head_r) = resistor_block(d, left, count)
+    ys, (head_l, head_r) = resistor_block(d, t_vdd - 1.0 - 2 * 2.08 - RES_SEGMENT_L, count)
 
     def chain(first, length):
         """Series segments joined at alternate ends; returns the free ends."""
@@ -490,31 +504,25 @@ def build(name):
     d.rect(PSDM, 0.475, bottom_tap[0] - IMPLANT, width - 0.175, bottom_tap[1] + IMPLANT)
     d.rect(MET1, 0.6, bottom_tap[0] - 0.3, 0.9, VSS_RAIL_Y[1])
 
-    # VSS ends: left heads reach the strap beside the block, the last segment the bottom rail
+    # VSS ends: the first segment's left head goes up to the rail, the last one's right head down
     for x, y in (deg_end, vss_end):
-        if x == head_l:
-            d.rect(MET1, 0.6, y - 0.3, x, y + 0.3)
-        elif y == ys[-1]:
+        if (x, y) == (head_l, ys[0]):
+            d.rect(MET1, x - 1.015, y, x + 1.015, VSS_RAIL_Y[0] + 0.3)
+        elif (x, y) == (head_r, ys[-1]):
             d.rect(MET1, x - 1.015, bottom_tap[1], x + 1.015, y)
         else:
-            raise SystemExit("a resistor's VSS end lands on an inner right head; change its segment count")
-    vdd_track = snap(vdd_end[0])
-    d.via(vdd_track, vdd_end[1])
-    d.via(vdd_track, (VDD_RAIL_Y[0] + VDD_RAIL_Y[1]) / 2)
-    d.track(vdd_track, vdd_end[1] - PAD / 2, (VDD_RAIL_Y[0] + VDD_RAIL_Y[1]) / 2 + PAD / 2)
+            raise SystemExit("a resistor's VSS end lands on an inner head; change its segment count")
 
-    # V-TO-I AND FLOOR NFET ROW, END DUMMIES ON BOTH SIDES
-    x = tracks[-1] + 1.0
-    row = []
-    for nets, w, l in ((["VSS", "VSS"], V2I_W / V2I_NF, V2I_L),
-                       (alternate(V2I_NF, "nvs", "vbp"), V2I_W / V2I_NF, V2I_L),
-                       (["vbp", "nfs"], FLOOR_N_W, FLOOR_N_L),
-                       (["VSS", "VSS"], V2I_W / V2I_NF, V2I_L)):
-        s = d.strip(x, V2I_TOP - w, w, l, nets)
-        row.append(s)
-        x = s.x1 + GAP
-    dummy_l, vi, fl, dummy_r = row
-    d.rect(NSDM, dummy_l.x0 - IMPLANT, min(s.y0 for s in row) - IMPLANT, dummy_r.x1 + IMPLANT, V2I_TOP + IMPLANT)
+    # VDD end: along the gap below its segment to the first track
+    if vdd_end[0] != head_l:
+        raise SystemExit("the floor gate resistor's VDD end moved to a right head; reroute it")
+    gap_y = vdd_end[1] - RES_PITCH / 2
+    d.rect(MET1, head_l - STRAP / 2, gap_y - STRAP / 2, head_l + STRAP / 2, vdd_end[1])
+    d.strap(head_l, t_vdd, gap_y)
+    d.via(t_vdd, gap_y)
+    d.via(t_vdd, (VDD_RAIL_Y[0] + VDD_RAIL_Y[1]) / 2)
+    d.track(t_vdd, gap_y - PAD / 2, (VDD_RAIL_Y[0] + VDD_RAIL_Y[1]) / 2 + PAD / 2)
+
     for s in (dummy_l, dummy_r):
         y = s.y0 - 0.425
         d.finger(s, 0, y - 0.175, s.y1 + ENDCAP)
