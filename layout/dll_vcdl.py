@@ -448,6 +448,7 @@ def build(name):
     d.via(t_vbp, VBP_Y)
 
     # V-TO-I AND FLOOR NFET ROW, END DUMMIES ON BOTH SIDES
+    # It starts under the vbn and VSS tracks, which end at the VSS rail.
     x = t_vbp + 1.0
     row = []
     for nets, w, l in ((["VSS", "VSS"], V2I_W / V2I_NF, V2I_L),
@@ -483,7 +484,8 @@ def build(name):
     floor_gate = segments(FLOOR_GATE_SQUARES)
     floor_source = segments(FLOOR_SOURCE_SQUARES)
     count = degeneration + floor_gate + floor_source
-    ys, (head_l, head_r) = resistor_block(d, t_vdd - 1.0 - 2 * 2.08 - RES_SEGMENT_L, count)
+    block_x = t_vdd - 1.0 - (2 * 2.08 + RES_SEGMENT_L)  # right edge 1 um short of the VDD track
+    ys, (head_l, head_r) = resistor_block(d, block_x, count)
 
     def chain(first, length):
         """Series segments joined at alternate ends; returns the free ends."""

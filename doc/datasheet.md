@@ -49,11 +49,11 @@ The tap intervals carry the stage mismatch. The line bench trims the extracted l
 |---|---|---|
 | Odd less even intervals, mean of 16 samples, trimmed line | +96 ps at tt, -69 at ss_cold, +176 at ss_hot, +5 at ff_cold, +287 at ff_hot | linearity |
 | Sigma of one interval over 16 samples, trimmed line | 19 ps at tt, 14 at ss_cold, 15 at ss_hot, 25 at ff_cold, 21 at ff_hot (mean of the eight) | linearity |
-| Every interval, trimmed line, 16 samples at ss_cold and ss_hot | 0.873 to 1.134 ns | line (`signoff/vcdl.toml`) |
+| Every interval, trimmed line, 16 samples at ss_cold and ss_hot | 0.876 to 1.124 ns | line (`signoff/vcdl.toml`) |
 | Every interval, locked loop, 16 samples | 0.896 to 1.115 ns at tt, 0.916 to 1.071 at ss_cold, 0.870 to 1.138 at ss_hot | locked |
 | Every interval, trimmed line, 16 samples at ff_hot | 0.804 to 1.217 ns | linearity |
 
-The rising and falling stage delays part with the corner. That imbalance moves every odd interval one way and every even one the other by half the figure in the first line, and it is the largest term of every interval: the architecture budgets 30 ps for it. The random part stays within the 35 ps budgeted for stage mismatch. The specification's interval row holds at ss at both temperature ends. Tap 4's route is 9.5 um longer than the others (2.8 fF against 2.0 fF), and its share is not separated in these runs.
+The rising and falling stage delays part with the corner. That imbalance moves every odd interval one way and every even one the other by half the figure in the first line, and it is the largest term of every interval: the architecture budgets 30 ps for it. The random part stays within the 35 ps budgeted for stage mismatch. The specification's interval row holds at ss at both temperature ends. Every tap has the same route inside the line.
 
 ## Ports
 

@@ -6,7 +6,7 @@
 
 ## Floorplan
 
-The cell is 159 um by 36 um (5,690 um^2). The ten stages stand side by side in tap order, all in one orientation, with the mirror column between S4 and S5. The PMOS devices share one n-well row above the NMOS row. The VDD rail and n-tap run along the top, the VSS rail and p-tap below the NMOS row, and a second p-tap rail closes the bottom.
+The cell is 159.7 um by 39.8 um (6,357 um^2). The ten stages stand side by side in tap order, all in one orientation, followed by the end dummies and the mirror column at the right end. The PMOS devices share one n-well row above the NMOS row. The VDD rail and n-tap run along the top, the VSS rail and p-tap below the NMOS row, and a second p-tap rail closes the bottom.
 
 Each stage column holds, from left to right:
 
@@ -15,13 +15,13 @@ Each stage column holds, from left to right:
 - the output spine in met1, which joins both switches and starts the tap line,
 - the tap's dummy inverter input (taps 1 to 7 and s9), one poly gate through both rows.
 
-The tap lines run in met1 along the channel from each spine to the next stage's gate bar. The vbp bus runs over the PMOS gate bars at the top and the vbn bus over the NMOS gate bars at the bottom. Rail-tied dummy strips close both rows on the right.
+The tap lines run in met1 along the channel from each spine to the next stage's gate bar. The vbp bus runs over the PMOS gate bars at the top and the vbn bus over the NMOS gate bars at the bottom. Rail-tied dummy strips close both rows right of S9.
 
-The mirror column holds the vbp diode and its copy into the vbn branch, each one starver finger (10/0.5) in the starver row beside a rail-tied dummy, the vbn diode as one NMOS starver finger (3/1), and the floor pfet. Four met2 tracks take VSS, ng, vbn and vbp between the rows and down to the bias row.
+The mirror column starts with five met2 tracks (the floor gate resistor's VDD end, ng, vbp, vbn and VSS), then holds the floor pfet, the copy of the vbp diode into the vbn branch and the vbp diode. Each diode is one starver finger (10/0.5) with a rail-tied dummy on its right, and the vbn diode, one NMOS starver finger (3/1), lies under the vbp diode. The straps from the devices run left to the tracks. Only the VDD, ng and vbp tracks continue past the VSS rail into the bias row, and none of them crosses a tap line.
 
-Below the VSS rail lie the resistors, eight straight res_high_po segments of 1 um by 60 um joined by met1 at their heads (degeneration one segment, floor gate five, floor source two), and the V-to-I and floor nfets in one row with a rail-tied dummy at each end. The degeneration resistor is one segment, so its extracted model equals the schematic's. The floor resistors have one head resistance per segment in the extracted netlist, about 1% above the schematic.
+Below the VSS rail lie the resistors, eight straight res_high_po segments of 1 um by 60 um joined by met1 at their heads (degeneration one segment, floor gate five, floor source two), and the V-to-I and floor nfets in one row under the mirror column with a rail-tied dummy at each end. The resistor block ends just left of the tracks, so the nvs, ng and nfs straps from its right heads are short. The degeneration resistor's far head goes straight up to the VSS rail, and the floor gate resistor's VDD end runs in met1 along the gap below its last segment to the VDD track. The degeneration resistor is one segment, so its extracted model equals the schematic's. The floor resistors have one head resistance per segment in the extracted netlist, about 1% above the schematic.
 
-Tap 4 crosses the mirror column, so its route is 9.5 um longer than the others. Magic gives it 2.8 fF to the rails against 2.0 fF on taps 1 to 7.
+Every tap line has the same route. Magic gives taps 1 to 7 4.09 fF of wiring each, 2.14 fF of it to the rails (2.16 fF on tap 7), and taps 0 and 8 3.58 fF with 1.66 fF to the rails. When the mirror column stood between S4 and S5, tap 4's route was 9.5 um longer and carried 5.29 fF, 2.84 fF of it to the rails.
 
 ## Drawn junctions
 
@@ -41,20 +41,24 @@ Diffusion regions are 0.29 um wide and contacted, between gates and at the ends.
 
 The node sp now carries 8.7 um^2 of starver drain and 1.16 um^2 of switch source, where the schematic had assumed 17.4 and 2.32.
 
+Magic also books the whole p+ area on VDD (222 um^2 and 1,582 um) on one source tied to VDD, and the whole n+ area on VSS (75 um^2) on one tied to VSS. Which device receives it depends on the order in which Magic writes the devices. In this layout the VDD share lands on the pfet of S9's tap dummy, so `junctions.py` lists that instance apart. Its source, drain and body all sit on VDD, so that junction carries no bias and changes nothing in simulation.
+
 ## Trim bench
 
 The row line_tap_interval runs `bench/line.py` once for each corner and sample. It drives clkin from a 125 MHz, 50 Ohm source with 100 ps edges through dll_refbuf, loads every tap with a dll_latch input, a 50 fF cap_mim_m3_1 bus and 8 fF of route, and hangs the disarmed dll_pfd on taps 0 and 8 and the idle dll_cp on vbp and vbn. One ngspice run bisects vctrl between 0.4 V and VDD in 12 steps (alterparam and reset keep the sample's mismatch). The second rising tap-0 edge is traced through the line at VDD/2, and the step counts as fast when tap 8 follows within 8 ns. A final run at the last midpoint prints the eight intervals, the line delay and vctrl. The script exits non-zero on any ngspice error other than a tap-8 edge missed during the search, on a missing edge in the final run, and when the final delay is more than 20 ps from one period. A run takes about 30 s of CPU.
 
 ## Sign-off
 
-All figures come from `signoff run -j 2 signoff/vcdl.toml` on the layout of this commit.
+All figures come from `signoff run signoff/vcdl.toml` on the layout of this commit.
 
 | Check | Result |
 |---|---|
 | drc | no violation in Magic's full rules or the kit's KLayout deck (FEOL, BEOL, off-grid, one thread) |
-| lvs | match, rail-tied dummies dropped |
-| line_tap_interval, ss_cold, 16 samples | 0.8625 to 1.1046 ns at vctrl 0.877 to 0.944 V |
-| line_tap_interval, ss_hot, 16 samples | 0.9134 to 1.1103 ns at vctrl 0.734 to 0.789 V |
+| lvs | 176 devices and 15 ports match, rail-tied dummies dropped |
+| line_tap_interval, ss_cold, 16 samples | 0.9234 to 1.0593 ns at vctrl 1.018 to 1.093 V |
+| line_tap_interval, ss_hot, 16 samples | 0.8758 to 1.1239 ns at vctrl 0.900 to 0.959 V |
 | fault vbp_diode_open | caught by lvs |
 
-The intervals alternate. On the drawn line a falling tap (1, 3, 5, 7) comes on average 0.945 ns after its input at ss_cold and 1.048 ns at ss_hot, and a rising tap 1.055 and 0.952 ns (16 samples each). The schematic without mismatch gives 0.910 and 1.089 ns at ss_cold, but equal intervals at ss_hot. The drawn sp node carries about 5 fF of wiring (2.8 fF to VDD and 1.7 fF to vbp beside the starver gates) against 2 fF on sn, which speeds the rising edges. An imbalance of about 50 ps at both corners is above the 30 ps that the architecture's tap interval budget allows for rise and fall, so the switches need rebalancing on the drawn line.
+The intervals alternate. On the drawn line an interval that ends on a falling tap (1, 3, 5, 7) averages 0.967 ns at ss_cold and 1.090 ns at ss_hot, and one that ends on a rising tap 1.033 and 0.911 ns (16 samples each). The schematic without mismatch gives 0.910 and 1.089 ns at ss_cold, but equal intervals at ss_hot. The drawn sp node carries about 5.3 fF of wiring (2.8 fF to VDD and 1.7 fF to vbp beside the starver gates) against 2.3 fF on sn. An imbalance of 66 ps at ss_cold and 179 ps at ss_hot is above the 30 ps that the architecture's tap interval budget allows for rise and fall, so the switches need rebalancing on the drawn line.
+
+Moving the mirror column to the end took 12 to 14 ps out of interval 3 to 4. Its excess over the other intervals that end on a rising tap fell from 23 to 10 ps at ss_cold and from 23 to 9 ps at ss_hot, with the same samples. Interval 4 to 5 stays 37 ps (ss_cold) and 47 ps (ss_hot) shorter than the other intervals that end on a falling tap, and 46 ps at ss_hot without mismatch. It is set by the bench's REF, which is high for 4 ns, so its next edge enters S0 while the traced edge crosses S5. With REF high for 2.9 ns the short interval moved to 2 to 3.
