@@ -413,9 +413,9 @@ def build(name):
 
     # MIRROR COLUMN RIGHT OF THE END DUMMIES
     # Every met2 track into the bias row comes down here, clear of the tap
-    # lines. The floor resistor's VDD end takes the first track.
+    # lines. The floor resistor's VDD track runs between ng and vbp.
     tracks = [snap(right + 0.6 + i * 0.7) for i in range(5)]
-    t_vdd, t_ng, t_vbp, t_vbn, t_vss = tracks
+    t_ng, t_vdd, t_vbp, t_vbn, t_vss = tracks
 
     # floor pfet: gate and drain on VSS, source on ng
     pg = d.strip(t_vss + 0.6, P_BOTTOM, FLOOR_P_W, FLOOR_P_L, ["ng", "VSS"])
@@ -484,7 +484,7 @@ def build(name):
     floor_gate = segments(FLOOR_GATE_SQUARES)
     floor_source = segments(FLOOR_SOURCE_SQUARES)
     count = degeneration + floor_gate + floor_source
-    block_x = t_vdd - 1.0 - (2 * 2.08 + RES_SEGMENT_L)  # right edge 1 um short of the VDD track
+    block_x = tracks[0] - 1.0 - (2 * 2.08 + RES_SEGMENT_L)  # right edge 1 um short of the tracks
     ys, (head_l, head_r) = resistor_block(d, block_x, count)
 
     def chain(first, length):

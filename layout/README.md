@@ -17,7 +17,7 @@ Each stage column holds, from left to right:
 
 The tap lines run in met1 along the channel from each spine to the next stage's gate bar. The vbp bus runs over the PMOS gate bars at the top and the vbn bus over the NMOS gate bars at the bottom. Rail-tied dummy strips close both rows right of S9.
 
-The mirror column starts with five met2 tracks (the floor gate resistor's VDD end, ng, vbp, vbn and VSS), then holds the floor pfet, the copy of the vbp diode into the vbn branch and the vbp diode. Each diode is one starver finger (10/0.5) with a rail-tied dummy on its right, and the vbn diode, one NMOS starver finger (3/1), lies under the vbp diode. The straps from the devices run left to the tracks. Only the VDD, ng and vbp tracks continue past the VSS rail into the bias row, and none of them crosses a tap line.
+The mirror column starts with five met2 tracks (ng, the floor gate resistor's VDD end, vbp, vbn and VSS), then holds the floor pfet, the copy of the vbp diode into the vbn branch and the vbp diode. Each diode is one starver finger (10/0.5) with a rail-tied dummy on its right, and the vbn diode, one NMOS starver finger (3/1), lies under the vbp diode. The straps from the devices run left to the tracks. Only the VDD, ng and vbp tracks continue past the VSS rail into the bias row, and none of them crosses a tap line. The VDD track separates the ng and vbp tracks.
 
 Below the VSS rail lie the resistors, eight straight res_high_po segments of 1 um by 60 um joined by met1 at their heads (degeneration one segment, floor gate five, floor source two), and the V-to-I and floor nfets in one row under the mirror column with a rail-tied dummy at each end. The resistor block ends just left of the tracks, so the nvs, ng and nfs straps from its right heads are short. The degeneration resistor's far head goes straight up to the VSS rail, and the floor gate resistor's VDD end runs in met1 along the gap below its last segment to the VDD track. The degeneration resistor is one segment, so its extracted model equals the schematic's. The floor resistors have one head resistance per segment in the extracted netlist, about 1% above the schematic.
 
