@@ -55,7 +55,7 @@ All figures come from `signoff run signoff/vcdl.toml` on the layout of this comm
 |---|---|
 | drc | no violation in Magic's full rules or the kit's KLayout deck (FEOL, BEOL, off-grid, one thread) |
 | lvs | 176 devices and 15 ports match, rail-tied dummies dropped |
-| line_tap_interval, ss_cold, 16 samples | 0.9234 to 1.0593 ns at vctrl 1.018 to 1.093 V |
+| line_tap_interval, ss_cold, 16 samples | 0.9234 to 1.0595 ns at vctrl 1.018 to 1.093 V |
 | line_tap_interval, ss_hot, 16 samples | 0.8758 to 1.1239 ns at vctrl 0.900 to 0.959 V |
 | fault vbp_diode_open | caught by lvs |
 
