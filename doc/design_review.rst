@@ -167,12 +167,12 @@ Findings on the drawn line
    * - 18
      - Fast, hot and 1.62 V: the pump balances tap 8 about 34 ps late and 16 samples there gave a worst static error of 55.7 ps.
      - high
-     - Open. The pump has not been rebalanced across supply. ``make crossings`` (runs of 2026-12-25, design notes) reads +31.6 ps at ff_hot_1v62 without mismatch and a worst sample of 47.3 ps over 16. The pump bench there balances at +32.0 ps, of which the detector's input paths take +42.0 ps and the pump -10.0 ps, because S0 is driven by the reference buffer and S8 by a starved stage. The pump bench's first run now also times the line on REF's first edge, so its trim starts right where the supply alone chose a vctrl far too low, and it gives a figure at every crossing: net charge -53.9 ps at ff_hot_1v62, -31.9 at ss_cold_rc_low, -25.2 at ff_hot_rc_high and +4.8 at ss_cold_1v98.
+     - Open. Two tries on cells that did not land (design notes, A ramp into S0 matched the input paths but moved tap 0 past a quarter period, and DN's nor gave runt pulses once the input paths matched). A resistor ramp into S0 brought the input paths to -2.4 to -4.4 ps at the five corners, and with DN built like UP the pump bench balanced at -7.4 to +3.7 ps (net charge -10.1 to +10.6 ps, sigma 11.4 ps over 15 samples at tt), but tap 0 then followed REF by 1.46 to 2.07 ns, past a quarter period at ss_cold, so the lock bench's function row and the join failed. ``make crossings`` (runs of 2026-12-25, design notes) reads +31.6 ps at ff_hot_1v62 without mismatch and a worst sample of 47.3 ps over 16. The pump bench there balances at +32.0 ps, of which the detector's input paths take +42.0 ps and the pump -10.0 ps, because S0 is driven by the reference buffer and S8 by a starved stage. The pump bench's first run now also times the line on REF's first edge, so its trim starts right where the supply alone chose a vctrl far too low, and it gives a figure at every crossing: net charge -53.9 ps at ff_hot_1v62, -31.9 at ss_cold_rc_low, -25.2 at ff_hot_rc_high and +4.8 at ss_cold_1v98.
      - pump_charge (pending) at the locked corners; ``make crossings`` with the lock bench at the four crossings and the locked bench over 16 samples at two (pending crossings).
    * - 19
      - Rising and falling stage delays part with the corner: odd against even about -70 ps at ss_cold, +190 ps at ss_hot and +370 ps at ff, 85 C and 1.62 V.
      - high
-     - Open. The phase latches' sampling offsets cancel part of it in the fine code (linearity bench), but the line is unchanged. Over 16 samples at ff_hot_1v62 the odd intervals are 320 to 420 ps longer than the even ones and one interval reaches 1.260 ns (``make crossings``, 2026-12-25).
+     - Open. The phase latches' sampling offsets cancel part of it in the fine code (linearity bench), but the line is unchanged. A slow second loop that set the NMOS starvers' current from the mean voltage of a replica pair on tap 0 was tried on the schematic line and not taken: odd less even read -116 ps at ss_cold and +194 ps at ff_hot_1v62, because a mean voltage is not a mid-rail crossing and the replica's narrow switches do not follow the line (design notes, A balance loop on a replica's mean duty missed at the hot corners). Over 16 samples at ff_hot_1v62 the odd intervals are 320 to 420 ps longer than the even ones and one interval reaches 1.260 ns (``make crossings``, 2026-12-25).
      - tap_interval and line_tap_interval in CI; the locked bench of ``make crossings`` (pending crossings); the balance itself has no row yet.
    * - 20
      - CI's 16 seeds understate the static error's spread. Locked runs of commit cdbb406 outside CI with another draw of 16 samples gave a signed sigma of 11.0 ps at ss_cold and 12.3 ps at ss_hot against CI's 5.7 and 5.9 ps, and a worst sample of 25.1 and 26.4 ps.
@@ -192,7 +192,7 @@ Findings on the drawn line
    * - 23
      - Tap 4's route crosses the mirror column (2.8 fF against 2.0 fF).
      - low
-     - Open.
+     - The mirror column stands at the right end of the line, beside the end dummies, so every tap line has the same route: Magic gives taps 1 to 7 4.09 fF of wiring each, 2.14 to 2.16 fF of it to the rails. Interval 3 to 4 lost 12 to 14 ps of its excess over the other even intervals (line bench, 16 samples at ss_cold and ss_hot). Interval 4 to 5 stays about 40 ps short, set by REF's next edge entering S0 while the traced edge crosses S5 (layout notes).
      - line_tap_interval in CI.
    * - 24
      - ``make lock`` stopped on a fresh clone, because the lock and signoff targets did not build the layout that the configuration names.

@@ -166,6 +166,51 @@ Each note is a failure met while bringing the circuit up, first at typical and t
 - Cause: the path from the capture flip-flop through the run counter's next-state logic had half a period.
 - Fix: a rising-edge stage after the capture. Worst setup slack 1.794 ns at ss, worst hold slack 0.210 ns at ff. Decisions act one cycle later: in the lock bench at tt LOCK rose at 636.2 ns against 628.2 ns, every other figure unchanged.
 
+## A ramp into S0 matched the input paths but moved tap 0 past a quarter period
+
+- Seen in the pump bench (CI run of commit bd06613, no mismatch): the detector's input paths (`input_path_ps`, fb_buf behind tap 8 less ref_buf behind tap 0) read -14.0 ps at tt, -6.8 at ss_cold, -17.7 at ss_hot, -11.5 at ff_cold and -29.6 at ff_hot, and -42 ps at ff_hot_1v62.
+- Cause: S0 was driven by the reference buffer's sharp edge and S8 by tap 7, a starved ramp of about 2 ns. The two taps then left their stages with different shapes, and the two equal input buffers answered them with different delays.
+- Tried: a driver starved from vbp and vbn with one finger of each of the stage's starvers (10/0.5 pfet, 3/1 nfet). clkin then rose at 0.45 to 0.77 V/ns at mid-rail against tap 7's 0.79 to 0.90 V/ns, and the input paths read +0.7 ps at tt, +3.1 at ss_cold, +2.5 at ss_hot and +9.1 at ff_hot (pump bench). REF to tap 0 grew to 2.1 to 2.6 ns, and at ff_cold tap 0's twelfth edge came after the pump bench's 93 ns first run, so the bench gave no figure. On the floor current buffered tap 0 stood still at tt, ss_cold and ss_hot at both duties, because clkin no longer swung within a half period (floor deck). With two fingers of each, clkin was faster than tap 7 and the input paths read -3.4 to -25.5 ps over the corners (line runs at each corner's locked vctrl, the worst at ff_hot). Not taken.
+- Tried: the reference buffer's third inverter driving S0 through 130 squares of res_high_po (about 43 kOhm). clkin rose at 0.6 to 1.1 V/ns at mid-rail against tap 7's 0.78 to 0.90 V/ns, and the input paths read -2.4 to -4.4 ps at the five corners (pump bench). The ramp does not follow the line's bias, so on the floor current buffered tap 0 still toggled rail to rail at every corner with 45% and 55% duty (floor deck).
+- Cost: REF to tap 0 was 1.46 ns at ff_hot and 1.70 ns at tt in the lock bench (0.84 and 0.94 ns before), and 1.47 to 2.09 ns over the corners at the locked vctrl (line runs). The lock bench's stops no longer landed mid-bin at ff_hot, and the linearity bench's join and line runs no longer passed (Recorded runs, Matched input paths and the nand pulse gates). The reference buffer drew 26.7 uW at tt instead of 22.0 uW (power deck).
+- Status: not taken. At ss_cold tap 0 then followed REF by 2.07 ns, past the quarter period within which the lock bench holds tap 0 in phase with REF, so the function row fails there. At 45% duty that puts tap 0 nearer REF's falling edge than its rising one, so the later tap 0 is a fault of the product and not of the bench. The stop placement of the lock bench and the join of the count and the fine code were also set for a REF-to-tap-0 delay of about 0.9 ns. A shape that matches tap 7's needs most of a stage's delay ahead of S0, so the match and a tap 0 well inside a quarter period of REF need S0 itself, or the REF-to-tap-0 budget, to change. The cells stay as they were.
+
+## DN's nor gave runt pulses once the input paths matched
+
+- Seen in the pump bench once the input paths matched: the pump's own term (`pump_skew_ps`) read -14.7 ps at tt, +0.3 at ss_cold, -40.2 at ss_hot, -21.4 at ff_cold and -21.5 at ff_hot, and the net charge of aligned taps +29.4, -11.8, +69.5, +30.0 and +29.4 ps. The present input paths hide part of this, since ref_buf's sharper edge shifted the UP flip-flop by a different amount at each corner.
+- Cause: DN was shaped by a nor whose output rose through two series pfets. With aligned taps the clear raced the set, and dn peaked at 1.18 V at ss_hot and 1.24 V at ff_hot (1.62 and 1.98 V supply). At ss_hot DN then delivered 0.12 fC against UP's 0.79 fC (single runs at the trimmed vctrl, charge of each source over one cycle).
+- Tried, each in single runs at the trimmed vctrl at ff_hot, ss_cold, ss_hot and tt (net charge of aligned taps over the DN current of the old cells): the nor's pfets at 16 um with a 2 um nfet in its input inverter gave full DN pulses but -10, -95, -53 and -47 ps, because the heavier gate delayed DN's clear. A stronger inverter for the clear as well gave 0, -48, -20 and -23 ps with a reset overlap of 132 ps at ss_cold, above the 120 ps of the row pump_overlap. Wider transmission gates on UP's side moved ss_cold by 5 ps only.
+- Tried: DN through a nand with its own enable gate and an inverter, as UP goes through its nand. The net charge then read -14 to -26 ps at the four corners with a 148 ps overlap at ss_cold, because both_b now drove two enable gates. A stronger both_b gate brought the overlap to 104 to 125 ps, but UP's source then delivered as little as a fifth of its pulse width at ss_cold.
+- Tried: the nand structure with the UP switch at 10 um, its nand at 6 um, both_b's gate at 14/3.5 um, the enable gates at 4.5/2.25 um and the DN replica at 3.3/0.5 (DN 10 to 15% under UP). The pump bench read +3.4, -4.1, +6.7, +2.4 and +0.5 ps at tt, ss_cold, ss_hot, ff_cold and ff_hot with an overlap of 57 to 114 ps, but the detector drew 263.9 uW instead of 230.6 uW and the core 911.0 uW (power deck at tt), above the specification's 0.9 mW. Not taken.
+- Tried: clamping pu to pdiode instead of VSS. UP's charge grew three- to fourfold from its tail. Not taken.
+- Best: DN through a nand and an inverter with its own enable gate, both_b's gate at 6.5/1.6 um, the UP clamp at 1 um (at 2 um it fought the switch while up_b fell) and the DN clamp at 6 um, with the ramp into S0. The DN clamp is a pfet and weakest at ss_cold, where at 2 to 4 um DN delivered more charge than its pulse width times its current. The pump bench read +3.6, -10.1, +9.7, +0.1 and +10.6 ps at the five corners, with the balancing skew between -7.4 and +3.7 ps and the overlap 53.5 to 119.1 ps.
+- Status: not taken, since it leans on the ramp into S0 (above). The net charge still missed ±10 ps at ss_cold and ff_hot, by 0.1 and 0.6 ps. Every variant of the nand structure that was tried left ss_cold and ff_hot (or ss_hot) about 20 ps apart: a pfet DN clamp strong enough to end DN's tail at ss_cold fights the DN switch at ff_hot, and a wider DN switch that wins at ff_hot lengthens DN at ss_cold. A clamp whose strength tracks the switch's (an nfet pulling nd up from dn_b, which the pump does not have as a port) is the next thing to try.
+
+## A balance loop on a replica's mean duty missed at the hot corners
+
+- Tried on the schematic line (a cell dll_balance with a bench of its own, neither landed): a slow second loop that sets the NMOS starvers' current against the PMOS ones. Two replica stages of one sixth (one finger of each starver) hang on tap 0, the first loaded as a tap in small so that the second sees a tap's edge. Their outputs go through 500 kOhm each to a node that sits at VDD/2 when the second replica's rising and falling delays are equal, whatever the reference duty. A five-transistor OTA compares it with a resistive VDD/2 and integrates on 1 pF. Its output ctl opens a second diode (one starver finger with a series switch) beside the vbn diode, which was lengthened from 3/1 to 3/3 so that the loop can move the N/P ratio both ways. Reset pulls ctl to VSS.
+- The range is enough: with ctl held at VSS the line read -128 ps at ff_hot_1v62, and fully open +11 ps at ss_cold (line trims at a held ctl), so the ratio covers both ends of the corners.
+- The bench precharges the loop filter to the line's trim, arms the detector, resets the balance loop and runs 3 us, then takes 0.5 uA from vbn for 1 us more. The free figures are the mean of four traversals just before that step, with the detector and pump holding the line. The trimmed figures come from the line trim with ctl held where it settled. Runs of 2026-12-25 through `signoff sim ... balance --schematic`, no mismatch:
+
+| Corner | Odd less even, line as it was (line bench) | Odd less even with the balance, trimmed | Intervals, trimmed | Odd less even with the balance, free | Line's tap mean, as a time | ctl settled | ctl within 10 mV from |
+|---|---|---|---|---|---|---|---|
+| tt | +74.2 ps | +28.5 ps | 0.973 to 1.036 ns | +31.5 ps | -70.6 ps | 0.748 V | 0.98 us |
+| ss_cold | -79.0 ps | -115.8 ps | 0.922 to 1.068 ns | -114.7 ps | -161.0 ps | 0.789 V | 2.32 us |
+| ss_hot | +162.7 ps | +31.1 ps | 0.968 to 1.024 ns | +35.1 ps | -145.6 ps | 0.682 V | 2.11 us |
+| ff_cold | -24.4 ps | +13.3 ps | 0.948 to 1.045 ns | +15.1 ps | -37.9 ps | 0.796 V | 0.89 us |
+| ff_hot | +257.1 ps | +153.4 ps | 0.908 to 1.119 ns | +155.9 ps | -18.2 ps | 0.689 V | 0.35 us |
+| ff_hot_1v62 | +336.4 ps | +193.8 ps | 0.885 to 1.122 ns | +203.2 ps | -2.6 ps | 0.645 V | 0.82 us |
+| ss_cold_1v98 | -75.7 ps | -73.7 ps | 0.926 to 1.049 ns | -70.5 ps | -120.0 ps | 0.837 V | 1.83 us |
+| ss_cold_rc_low | -78.1 ps | -107.1 ps | 0.920 to 1.065 ns | -104.7 ps | -159.6 ps | 0.779 V | 2.02 us |
+| ff_hot_rc_high | +242.7 ps | +124.6 ps | 0.924 to 1.099 ns | +132.4 ps | -16.2 ps | 0.700 V | 0.83 us |
+
+- Odd less even is the mean of the four odd intervals less the mean of the four even ones. The tap mean is what a duty sense would read on the line itself: the mean voltage of taps 1 to 8, turned into the same time.
+- Cause: a mean voltage is not a VDD/2 crossing. The starved edges are not point-symmetric about their mid-rail crossing (a slow start while both switches conduct, then a ramp and a tail), and the difference between the rising and the falling shape is worth 45 to 55 ps at ss_cold, ss_cold_1v98, ss_cold_rc_low and ff_cold, 100 ps at tt and 150 to 210 ps at ss_hot, ff_hot, ff_hot_1v62 and ff_hot_rc_high. On top of that the replica does not follow the line: with the replica's mean balanced, the line's tap mean reads 0 to -160 ps. At ss_cold and ss_cold_rc_low the two add up to -116 and -107 ps, worse than the line alone. Over the last microsecond the sense node also sat 3 to 8 mV below its reference (8 mV at ss_cold), which alone is 30 to 80 ps of the replica's imbalance.
+- To split the two causes, a scratch copy of the cell put ideal comparators at VDD/2 between the replica outputs and the sense resistors (bench-only behavioural sources, 8.7 fF on each replica output in place of the resistor). The line then read -9.5 ps trimmed and -5.8 ps free at ff_hot_1v62, so there the replica follows the line once crossings are compared. At ss_cold it read -290.9 ps (ctl 0.540 V): there each stage's balance is set by its switches' thresholds, and the replica's 0.42 um NMOS switch falls in another of the kit's width bins than the line's 2 um one. That cause was not checked further.
+- Loop: from reset ctl rises to within 10 mV in 0.35 to 2.3 us with at most 13 mV of overshoot (4 mV but at ff_hot_rc_high), against the main loop's time constant of 5 to 8 periods, so the start is well damped at every corner run. At ss it takes 2.1 to 2.3 us, which leaves under 1 us of the bench's 3 us. Once settled, ctl dips 4 to 16 mV for a few periods whenever the detector and pump correct vctrl, and those dips hide the 9 to 19 mV answer to the 0.5 uA step, so no phase margin was read from the runs above. In the ideal-comparator run at ss_cold the step moved ctl by 62 mV, well above the dips, with 5% overshoot, settling within 10% in 0.86 us. No loop gain or phase margin was computed.
+- Cost: the power deck at tt on the schematic line reads 873.3 uW for the core with the balance cell started at ctl = 0.75 V, of which the cell draws 18.0 uW, against 854.2 uW without it (line 451.6 against 452.2 uW, pump 38.0 against 37.0 uW). On the drawn line's 874.7 uW that would leave about 6 uW under the specification's 0.9 mW, and nothing of the 0.80 mW aimed at.
+- Status: not taken. A sense that fits must compare crossings at VDD/2 and not mean voltages, for example comparators at VDD/2 on the replica outputs ahead of the averaging. Its threshold is worth 4.4 ps/mV on a tap edge (two edges a tap, two taps, at about 0.9 V/ns), its own rising and falling delays must match, and the replica's switches must be the line's own devices (the same W and bin), or the comparators must sit on the line's taps, every tap carrying the same input.
+
 # Recorded runs
 
 These runs stand outside CI. `make records` runs them through `signoff sim` on the configuration `bench/records/records.toml`, which adds their benches to the project's own, and `make crossings` runs the blocks' shortest benches at the crossing corners of `bench/records/crossings.toml`. Each section names its runs and the cells they used. The decks with the controller (the duty, slip-set and relock decks) now run at xtrtol 2 with KLU like the lock bench, but the figures below from them were read at trtol 1 unless a section says otherwise. The floor, sampler and power decks, which have no loop, still run at trtol 7.
@@ -193,6 +238,60 @@ The pump bench in CI takes tap 0 and tap 8 from one extracted line with the tap 
 | ff_hot | 0.700 V | 52.8 ps | +0.4% | 2.1 | -29.0 ps | +14.0 ps | +17.8 ps |
 
 The static errors in the last column come from the CI run of commit b8ea294 (lock bench, trtol 1). The balancing skew falls 1 to 4 ps short of the loop's static error at every corner. Over 16 mismatch samples at tt the net charge spread with a sigma of 25.5 ps (row pump_charge_sigma, at most 15 ps, not met), the slope ranged from 1.7 to 3.9, and the balancing skew spread with a sigma of 11.5 ps (worst 26.0 ps). The net charge misses ±10 ps at ss_cold and ff_hot, and the pump has not been rebalanced for it.
+
+## Matched input paths and the nand pulse gates
+
+Runs of 2026-12-25 through `signoff sim`, no mismatch, extracted line, on three sets of cells: the landed ones (figures from the CI run of commit bd06613), the reference buffer with its ramp resistor alone, and the ramp resistor with the nand pulse gates and the new clamps ("ramp and nand"). The last two were tried and not landed (design notes, A ramp into S0 matched the input paths but moved tap 0 past a quarter period). Pump bench:
+
+| Corner | Cells | Net charge | Slope | Balancing skew | Input paths | Pump and detector | Overlap |
+|---|---|---|---|---|---|---|---|
+| tt | landed | -8.4 ps | 3.49 | +2.4 ps | -14.0 ps | -11.6 ps | 76.3 ps |
+| tt | ramp only | +29.4 ps | 2.84 | -10.3 ps | -4.4 ps | -14.7 ps | 80.1 ps |
+| tt | ramp and nand | +3.6 ps | 1.93 | -1.8 ps | -4.3 ps | -6.1 ps | 81.7 ps |
+| ss_cold | landed | -27.1 ps | 3.77 | +7.2 ps | -6.8 ps | +0.4 ps | 116.4 ps |
+| ss_cold | ramp only | -11.8 ps | 4.07 | +2.9 ps | -2.6 ps | +0.3 ps | 118.7 ps |
+| ss_cold | ramp and nand | -10.1 ps | 2.71 | +3.7 ps | -2.7 ps | +1.1 ps | 119.1 ps |
+| ss_hot | landed | +1.5 ps | 4.09 | -0.4 ps | -17.7 ps | -18.1 ps | 109.3 ps |
+| ss_hot | ramp only | +69.5 ps | 1.84 | -37.8 ps | -2.4 ps | -40.2 ps | 116.9 ps |
+| ss_hot | ramp and nand | +9.7 ps | 2.12 | -4.6 ps | -2.4 ps | -7.0 ps | 118.7 ps |
+| ff_cold | landed | +2.4 ps | 2.67 | -0.9 ps | -11.5 ps | -12.4 ps | 55.7 ps |
+| ff_cold | ramp only | +30.0 ps | 1.69 | -17.7 ps | -3.6 ps | -21.4 ps | 60.4 ps |
+| ff_cold | ramp and nand | +0.1 ps | 1.99 | -0.1 ps | -3.4 ps | -3.5 ps | 53.5 ps |
+| ff_hot | landed | -29.0 ps | 2.15 | +13.5 ps | -29.6 ps | -16.1 ps | 53.6 ps |
+| ff_hot | ramp only | +29.4 ps | 1.54 | -19.1 ps | -2.4 ps | -21.5 ps | 63.8 ps |
+| ff_hot | ramp and nand | +10.6 ps | 1.44 | -7.4 ps | -2.4 ps | -9.7 ps | 66.7 ps |
+
+UP and DN differ by -4.7 to +0.9% in DC (mismatch_pct), as before. The other benches on the ramp and nand cells:
+
+| Bench | Corner | Figure |
+|---|---|---|
+| lock | tt | static error -1.8 ps (+3.5 landed), lock cycle 39, function_errors 0, K 0.21, power 0.888 mW, REF to tap 0 1.703 ns |
+| lock | ff_hot | static error -6.6 ps (+15.9 landed), lock cycle 44, lock_errors 0, K 0.117, REF to tap 0 1.459 ns; the fine codes are not judged (below) |
+| lock | ss_cold | static error +4.0 ps, lock cycle 49, code_errors 0, lock_errors 0, but function_errors 165, all tap-0 phase errors: REF to tap 0 is 2.072 ns, past the bench's quarter period of 2 ns |
+| lock | ss_hot | static error -5.0 ps, lock cycle 37, function_errors 0, REF to tap 0 1.880 ns |
+| lock | ff_cold | static error +0.5 ps, lock cycle 43, lock_errors 0, REF to tap 0 1.553 ns; the fine codes are not judged, as at ff_hot |
+| lock, ramp only | tt | static error -7.0 ps, lock cycle 45, function_errors 0, power 0.883 mW, REF to tap 0 1.703 ns |
+| lock, ramp only | ff_hot | static error -12.6 ps, lock cycle 43, REF to tap 0 1.458 ns, fine codes not judged |
+| power deck | tt | core 884.2 uW (874.7 landed): reference buffer 26.7, line 471.3, detector 235.1, pump 38.7, sampler 23.1, latches 89.3 uW |
+| floor | all five | buffered tap 0 rail to rail at 45% and 55% duty; tap 0 itself swings 0.00 to 1.03 V at ss_cold with 45% (0.01 to 1.24 V landed) and 0.54 to 1.61 V with 55% |
+| arming | all five | 0 pairing errors |
+| ctrl_inputs | tt, ff_hot | late 0.081 to 0.114 ns and 0.061 to 0.084 ns after the controller's clock, slip 0.059 and 0.043 ns, the clock 0.101 to 0.103 and 0.082 to 0.084 ns after ref_buf, inside the flow's bounds |
+| pump, crossings | ff_hot_1v62 | net charge +8.0 ps, balancing skew -4.6 ps (+32.0 landed), input paths -8.3 ps, overlap 87.4 ps |
+| pump, crossings | ss_cold_rc_low | net charge -5.6 ps, balancing skew +1.8 ps (+8.5 landed), overlap 119.2 ps |
+| pump, crossings | ff_hot_rc_high | net charge +20.8 ps, balancing skew -17.1 ps (+10.0 landed), input paths +5.0 ps |
+| pump, crossings | ss_cold_1v98 | no figure: the trim's first step left tap 8's eleventh edge outside the run |
+| pump, 16 samples | tt | sample 10 gave no figure (its trim lost tap 8's eleventh edge in one run and the secant step divided by zero), so the row pump_charge_sigma is not measured. Over the other 15: net charge sigma 11.4 ps (mean +7.8, -12.1 to +25.2), balancing skew sigma 6.0 ps, input paths 5.0 ps, pump and detector 4.6 ps, overlap 77.3 to 89.9 ps. The CI run of commit bd06613 read 25.9, 12.0, 9.0 and 4.9 ps over 16 |
+| linearity | tt | join_errors 64 (0 landed), DNL -0.06 to +0.07 LSB, join margin 0.767 ns, REF to tap 0 1.701 ns |
+| linearity | ss_cold | join_errors 64, DNL -1.00 to +1.06 LSB, INL -1.09 to +0.10 LSB, join margin 0.241 ns, REF to tap 0 2.071 ns |
+| linearity | ff_cold | join_errors 64, DNL -0.06 to +0.04 LSB, join margin 1.016 ns, REF to tap 0 1.551 ns |
+| linearity | ss_hot, ff_hot | no figure: the line run ends before tap 8's back edge has settled |
+
+- The lock bench at ss_cold counts every locked cycle as a function error, because tap 0 follows REF by 2.07 ns and the bench judges tap 0 in phase with REF only within a quarter period (2 ns). The loop itself locks there (+4.0 ps, cycle 49). With 100 squares instead of 130, line runs at each corner's locked vctrl put REF to tap 0 at 1.30 to 1.75 ns, but the input paths at ff_hot then part by -17 ps against -5 ps with 130 squares (-0.2 to -6.4 ps at the other corners), and the pump bench was not run on it.
+- The lock bench at ff_hot and ff_cold leaves the fine codes unjudged: a stop lands 42.6 ps from a tap edge, inside the bench's 150 ps margin, so function_errors reads nan there. The bench places its first stop 1.35 ns after REF, for a REF-to-tap-0 delay of about 0.9 ns. With the ramp on S0 that delay is 1.46 to 2.09 ns over the corners, so the stops lie about 0.35 ns before the tap edges at tt, where every code reads right, and closer still at ff_hot. The bench was not retuned.
+- The core draws 9.5 uW more at tt: 4.7 uW in the reference buffer, 3.3 uW in the detector, 1.0 uW in the line and 0.6 uW in the pump. Why the reference buffer draws more with the resistor was not traced. The lock bench's power row reads 0.888 mW against the specification's 0.9 mW.
+- The pump bench at ss_cold_1v98 ran out of its trim there. Its first run timed the line at 27.3 ns (19.1 ns on the old cells), and the 1/delay step left tap 8 short of its eleventh edge. Nothing in the bench was changed.
+- The linearity bench reads 64 wrong joins at tt, ss_cold and ff_cold, where it read none, and at ss_hot and ff_hot its line run ends before tap 8's back edge has settled. Both follow the later tap 0 (REF to tap 0 1.55 to 2.07 ns in these runs against 0.79 to 0.94 ns before). Every wrong join is a stop in the first 0.15 ns of the sweep after REF's edge, 16 in each of the four duty and delay runs. There the model reads -1 (code 7 of the period before), while the tap fronts now put code 6 (tt, ff_cold) or code 5 (ss_cold) of that period there. With tap 0 about 0.9 ns after REF, code 7 of the period before still covered those stops, so the same reading was right. This points at the model's first stops rather than at the join, whose margin the bench prints as 0.77 ns at tt, 0.24 ns at ss_cold and 1.02 ns at ff_cold, but it was not traced further. The DNL of ±1 LSB at ss_cold was not traced either. Nothing in the bench or the join was changed.
+- The arming and ctrl_inputs decks keep dll_refbuf for their taps. It needs no bias, and its ramp gives the detector's inputs a tap's edge instead of a sharp one, as in dll_core. Their figures stay within what the decks and the flow assume (above).
 
 ## Power by block
 
