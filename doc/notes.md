@@ -211,6 +211,15 @@ Each note is a failure met while bringing the circuit up, first at typical and t
 - Cost: the power deck at tt on the schematic line reads 873.3 uW for the core with the balance cell started at ctl = 0.75 V, of which the cell draws 18.0 uW, against 854.2 uW without it (line 451.6 against 452.2 uW, pump 38.0 against 37.0 uW). On the drawn line's 874.7 uW that would leave about 6 uW under the specification's 0.9 mW, and nothing of the 0.80 mW aimed at.
 - Status: not taken. A sense that fits must compare crossings at VDD/2 and not mean voltages, for example comparators at VDD/2 on the replica outputs ahead of the averaging. Its threshold is worth 4.4 ps/mV on a tap edge (two edges a tap, two taps, at about 0.9 V/ns), its own rising and falling delays must match, and the replica's switches must be the line's own devices (the same W and bin), or the comparators must sit on the line's taps, every tap carrying the same input.
 
+## S0 kicks the shared bias
+
+- Seen in the line bench on the drawn line without mismatch (runs of 2026-12-25 through `signoff sim`): interval 4 to 5 is 47.6 ps shorter than the other intervals that end on a falling tap at ss_hot, and 7 to 8 is 26.5 ps shorter than the other intervals that end on a rising tap. The schematic gives 49.2 and 23.3 ps at ss_hot and 41.7 and 24.0 ps at ss_cold, and the locked bench at ss_hot the same 47.5 and 26.5 ps, so the detector and pump add nothing visible. With REF high for 2.9 ns instead of 4 ns the short falling interval moves to 2 to 3; 7 to 8 does not move with the duty.
+- Cause: S0 takes the reference buffer's sharp edge, so its switches open hard and its internal nodes swing further than a mid-line stage's (sn to 583 mV against 455 mV in S5 at ss_hot). On REF's falling edge S0's NMOS switch lifts vbn by 10 to 11 mV within 50 ps, and vbn stays about 8 mV high while S5 pulls tap 5 down. On REF's rising edge S0's PMOS switch pulls vbp down by 7 mV while S8 pulls tap 8 up, and at lock that edge always falls in interval 7 to 8. Each edge moves 12 to 13 fC, against about 1.2 pF (vbn) and 1.7 pF (vbp) of starver gates. The mid-line stages kick the bias too, but one is always mid-edge, so their kicks fall on every interval alike.
+- Shown by scratch copies of the line with `--schematic` at the bench's trimmed vctrl: every stage on a buffered copy of the bias (ideal buffers, a diagnostic only) takes both intervals to within 3 ps, and S0 alone on such a copy leaves 6 to 11 ps, so S0 is about 80% of it. A kit MIM of 1.08 pF on vbp alone cuts 7 to 8 to 11.7 ps, on vbn alone 4 to 5 to 31.5 ps.
+- Tried: decoupling. 1.08 pF on each node takes 4 to 5 to 28.7 ps and 7 to 8 to 13.8 ps at ss_hot, but the bias poles fall from 12.4 and 8.7 MHz to 7.9 and 5.2 MHz, and the locked loop at ss_hot overshoots by 309 ps instead of 33 ps and locks at cycle 46 instead of 38. With 4.3 pF (poles 3.8 and 2.3 MHz, at the loop's bandwidth of about 2.4 to 4.8 MHz) the locked loop rings from +1 ns to -230 ps and does not lock in 85 cycles. Not taken.
+- Tried: S0 on a mirror branch of its own (a 10/0.5 pfet from vbp into its own 3/1 diode, a 3/1 nfet from vbn into its own 10/0.5 diode, 1.08 pF on each of its nodes). The locked bench at ss_hot gives 10.2 ps for 4 to 5 with intervals 0.918 to 1.081 ns (0.901 to 1.098 ns before) and lock at cycle 38, and at ss_cold 6.5 ps with 0.957 to 1.040 ns (0.933 to 1.049 ns). The branch draws 28 to 31 uA more at ss, about 50 uW, against the 21 uW left under the specification's 0.9 mW at tt. At a quarter of that current interval 0 to 1 grew by 120 to 170 ps. Not taken.
+- Status: open. Once the kicks are gone, interval 0 to 1 is 13 to 26 ps long at ss, which they now hide; its cause was not traced. The same sharp edge into S0 also parts the detector's input paths (A ramp into S0 matched the input paths but moved tap 0 past a quarter period), so a shaped input to S0 that keeps tap 0 well inside a quarter period of REF would serve both.
+
 # Recorded runs
 
 These runs stand outside CI. `make records` runs them through `signoff sim` on the configuration `bench/records/records.toml`, which adds their benches to the project's own, and `make crossings` runs the blocks' shortest benches at the crossing corners of `bench/records/crossings.toml`. Each section names its runs and the cells they used. The decks with the controller (the duty, slip-set and relock decks) now run at xtrtol 2 with KLU like the lock bench, but the figures below from them were read at trtol 1 unless a section says otherwise. The floor, sampler and power decks, which have no loop, still run at trtol 7.

@@ -59,6 +59,6 @@ All figures come from `signoff run signoff/vcdl.toml` on the layout of this comm
 | line_tap_interval, ss_hot, 16 samples | 0.8758 to 1.1239 ns at vctrl 0.900 to 0.959 V |
 | fault vbp_diode_open | caught by lvs |
 
-The intervals alternate. On the drawn line an interval that ends on a falling tap (1, 3, 5, 7) averages 0.967 ns at ss_cold and 1.090 ns at ss_hot, and one that ends on a rising tap 1.033 and 0.911 ns (16 samples each). The schematic without mismatch gives 0.910 and 1.089 ns at ss_cold, but equal intervals at ss_hot. The drawn sp node carries about 5.3 fF of wiring (2.8 fF to VDD and 1.7 fF to vbp beside the starver gates) against 2.3 fF on sn. An imbalance of 66 ps at ss_cold and 179 ps at ss_hot is above the 30 ps that the architecture's tap interval budget allows for rise and fall, so the switches need rebalancing on the drawn line.
+The intervals alternate. On the drawn line an interval that ends on a falling tap (1, 3, 5, 7) averages 0.967 ns at ss_cold and 1.090 ns at ss_hot, and one that ends on a rising tap 1.033 and 0.911 ns (16 samples each). The schematic without mismatch alternates in the same way, about 1.09 and 0.92 ns at ss_hot (line bench, run of 2026-12-25). The drawn sp node carries about 5.3 fF of wiring (2.8 fF to VDD and 1.7 fF to vbp beside the starver gates) against 2.3 fF on sn. An imbalance of 66 ps at ss_cold and 179 ps at ss_hot is above the 30 ps that the architecture's tap interval budget allows for rise and fall, so the switches need rebalancing on the drawn line.
 
-Moving the mirror column to the end took 12 to 14 ps out of interval 3 to 4. Its excess over the other intervals that end on a rising tap fell from 23 to 10 ps at ss_cold and from 23 to 9 ps at ss_hot, with the same samples. Interval 4 to 5 stays 37 ps (ss_cold) and 47 ps (ss_hot) shorter than the other intervals that end on a falling tap, and 46 ps at ss_hot without mismatch. It is set by the bench's REF, which is high for 4 ns, so its next edge enters S0 while the traced edge crosses S5. With REF high for 2.9 ns the short interval moved to 2 to 3.
+Moving the mirror column to the end took 12 to 14 ps out of interval 3 to 4. Its excess over the other intervals that end on a rising tap fell from 23 to 10 ps at ss_cold and from 23 to 9 ps at ss_hot, with the same samples. Interval 4 to 5 stays 37 ps (ss_cold) and 47 ps (ss_hot) shorter than the other intervals that end on a falling tap, and 46 ps at ss_hot without mismatch. It is set by the bench's REF, which is high for 4 ns, so its next edge enters S0 while the traced edge crosses S5. With REF high for 2.9 ns the short interval moved to 2 to 3. S0's switches, driven by the reference buffer's sharp edge, kick the shared vbn and vbp by 7 to 11 mV, and the stage that is mid-edge then runs fast (design notes, S0 kicks the shared bias).
