@@ -192,7 +192,7 @@ Findings on the drawn line
    * - 23
      - Tap 4's route crosses the mirror column (2.8 fF against 2.0 fF).
      - low
-     - The mirror column stands at the right end of the line, beside the end dummies, so every tap line has the same route: Magic gives taps 1 to 7 4.09 fF of wiring each, 2.14 to 2.16 fF of it to the rails. Interval 3 to 4 lost 12 to 14 ps of its excess over the other even intervals (line bench, 16 samples at ss_cold and ss_hot). Interval 4 to 5 stays about 40 ps short, set by REF's next edge entering S0 while the traced edge crosses S5 (layout notes).
+     - The mirror column stands at the right end of the line, beside the end dummies, so every tap line has the same route: Magic gives taps 1 to 7 4.09 fF of wiring each, 2.14 to 2.16 fF of it to the rails. Interval 3 to 4 lost 12 to 14 ps of its excess over the other even intervals (line bench, 16 samples at ss_cold and ss_hot). Interval 4 to 5 stays about 40 ps short, because S0 kicks the shared bias on REF's falling edge while S5 is mid-edge (design notes, S0 kicks the shared bias).
      - line_tap_interval in CI.
    * - 24
      - ``make lock`` stopped on a fresh clone, because the lock and signoff targets did not build the layout that the configuration names.
