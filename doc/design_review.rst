@@ -187,7 +187,7 @@ Findings on the drawn line
    * - 22
      - Power margin 47 uW at tt, the detector a quarter of the core.
      - medium
-     - Open. The phase latch's wider input inverter (finding 27) took 25 uW more, and the lock bench reads 0.879 mW (CI run of commit b241deb). The controller, RTL in the benches, draws 0.204 mW more in the stock flow's report at tt. The power deck now splits the detector's input buffers: 80.5 uW of its 231.8 uW, of which the first inverters on the slow taps draw 36.9 uW and pass 14.5 uW straight through as crossover current (run of 2026-12-25, design notes).
+     - Open. The phase latch's wider input inverter (finding 27) took 25 uW more, and the lock bench reads 0.879 mW (CI run of commit b241deb). The controller, RTL in the benches, draws 0.204 mW more in the stock flow's report at tt. The power deck now splits the detector's input buffers: 80.5 uW of its 231.8 uW, of which the first inverters on the slow taps draw 36.9 uW and pass 14.5 uW straight through as crossover current (run of 2026-12-25, design notes). A first cut on the schematic line with the input buffers' first inverters and the tap dummies at half their area read 807.3 uW against 854.2 uW at tt, with the static error 6.7 ps later and the buffers' trip sigma up by half; not taken (design notes, Smaller input buffers and tap dummies).
      - power in CI; power deck by block with the input buffers inverter by inverter (``make records``).
    * - 23
      - Tap 4's route crosses the mirror column (2.8 fF against 2.0 fF).

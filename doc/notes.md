@@ -327,6 +327,49 @@ The deck now also reads the detector's two input buffers inverter by inverter, f
 
 The two buffers draw 80.5 uW, a third of the detector. Their first inverters take the slow tap edges, and 14.5 uW of their 36.9 uW flows straight through while the tap passes mid-rail; the rest charges the second inverter's wide gates. The second inverters drive ref_buf and fb_buf: the detector's flip-flops, the sampler, and the controller's clock buffer or its dummy.
 
+## Smaller input buffers and tap dummies
+
+We shrank the first inverter of both input buffers, and with it the dummy on taps 1 to 7 and s9, to two thirds and to half the gate area. W was scaled and L kept (pfet at L = 0.15 um, nfet at L = 0.35 um), so the pfet-to-nfet ratio and the trip near mid-rail stay. The second inverter kept its size. Runs of 2026-12-25 through `signoff sim` with `--schematic` on scratch copies of the landed cells, not kept. Every figure below is the schematic line's, so the present sizes read about 20 uW lower than the drawn line in "Power by block".
+
+| | 6.7/0.15 over 3/0.35 (present) | 4.47/0.15 over 2/0.35 | 3.35/0.15 over 1.5/0.35 |
+|---|---|---|---|
+| Power deck at tt, core | 854.2 uW | 821.9 uW | 807.3 uW |
+| Reference buffer | 21.1 uW | 21.1 uW | 21.1 uW |
+| Line with its bias and tap dummies | 452.2 uW | 429.9 uW | 418.7 uW |
+| Detector with its input buffers | 231.3 uW | 223.4 uW | 220.8 uW |
+| The two input buffers | 80.9 uW | 71.1 uW | 68.0 uW |
+| Their first inverters | 37.0 uW | 27.5 uW | 23.8 uW |
+| of which crossover | 14.6 uW | 8.3 uW | 6.1 uW |
+| Charge pump | 37.0 uW | 35.1 uW | 34.2 uW |
+| Sampler | 23.3 uW | 23.1 uW | 23.1 uW |
+| Nine phase latches | 89.3 uW | 89.3 uW | 89.4 uW |
+| Lock bench at tt, phase_error_ps (signed) | +1.89 | +5.21 | +8.61 |
+| lock_cycles | 39 | 40 | 40 |
+| vctrl | 0.784 V | 0.756 V | 0.742 V |
+| loop_gain | 0.226 | 0.187 | 0.171 |
+| function_errors | 0 | 0 | 0 |
+| power | 0.858 mW | 0.826 mW | 0.811 mW |
+| Lock bench at ff_cold, phase_error_ps (signed) | -0.79 | +0.82 | +3.52 |
+| lock_cycles | 43 | 44 | 45 |
+| vctrl | 0.696 V | 0.669 V | 0.654 V |
+| function_errors | 0 | 0 | 0 |
+| Lock bench at ff_hot, phase_error_ps (signed), lock_cycles, vctrl | +8.18, 48, 0.696 V | not run | +9.14, 51, 0.655 V |
+| Lock bench at ss_cold, phase_error_ps (signed), lock_cycles, vctrl | not run | not run | +4.99, 43, 0.981 V |
+| Floor deck at ss_cold, buffered tap 0 at 45% duty | -0.02 to 1.68 V | -0.01 to 1.66 V | -0.03 to 1.67 V |
+| at 55% duty | -0.03 to 1.65 V | -0.02 to 1.65 V | -0.02 to 1.66 V |
+| tap 0 itself at 55% duty | 0.35 to 1.60 V | 0.29 to 1.61 V | 0.27 to 1.61 V |
+| Input buffer trip at tt, sigma on tap 0 and on tap 8 (35 samples) | 3.70 and 3.61 mV | 4.66 and 4.57 mV | 5.54 and 5.45 mV |
+| their difference, sigma (worst sample) | 5.38 mV (+16.1) | 6.79 mV (+20.2) | 8.10 mV (+24.0) |
+| time offset between the input paths, sigma, at the present taps' slopes | 6.6 ps | 8.4 ps | 10.0 ps |
+
+- The line's current falls with the lighter taps and the lower locked vctrl, and the first inverters lose most of their crossover. The second inverters and the rest of the detector moved by 2 uW at most, so half the area gains 47 uW and still leaves the core above the 0.80 mW aimed at.
+- The nominal static error moved by +3.3 and +6.7 ps at tt, by +1.6 and +4.3 ps at ff_cold, and by +1.0 ps at ff_hot at half the area. The two input paths are no longer matched with the smaller first inverter. The cause was not measured.
+- The locked vctrl at ff_cold stays far above the specification's 0.35 V, and buffered tap 0 toggles rail to rail on the floor at ss_cold at both duties.
+- The lock bench's power at ff_cold (1.168, 1.112 and 1.088 mW) is printed only, because the power row is held at tt alone.
+- The trips come from `inbuf_trip` over its first 35 samples at tt, stopped there for time. The trip's sigma grows as one over the root of the area, as expected. The time offset takes the rising taps' slopes at mid-rail of "Spread of the static error over 64 samples" (0.73 and 0.84 mV/ps). The lighter taps are faster, so it is an upper estimate for the smaller sizes.
+- Not run: the locked bench over 16 samples at tt at any of the three sizes, the lock bench at ss_hot, at ss_cold on the present sizes and at ff_hot on two thirds, and the drawn line.
+- Status: not taken. The cells keep the present sizes. The locked bench over 16 samples at tt and ss_cold on the same seeds, and the input paths' match at the smaller size, are needed before either cut.
+
 ## Loop gain
 
 K comes from the lock bench's acquisition transient, as one less the median ratio of successive phase errors between 60 ps and 1.5 ns (the figure loop_gain). In the CI run of commit b8ea294 K is 0.176 at tt, 0.112 at ss_cold, 0.198 at ss_hot, 0.127 at ff_cold and 0.156 at ff_hot, inside the 0.12 to 0.24 aimed at except at ss_cold. The 45% and 55% duty runs at ss_cold read 0.075 and 0.030 from the same transient measure while locking in 47 and 49 cycles. The readings at ss_cold differ by more than duty alone seems to explain, so the measure may be coarse there; that was not checked. With the first detector and pump K was 0.19 at tt, 0.09 to 0.11 at ss and 0.36 to 0.40 at ff.
