@@ -2,7 +2,7 @@
 
 moccasin-taps is an eight-phase delay-locked loop for the column-parallel single-slope ADCs of a CMOS image sensor on SKY130. It locks eight current-starved stages to one period of the 125 MHz column counter clock, so the taps lie 1 ns apart, and one column's phase latches turn the comparator's stop edge into three fine bits below the counter.
 
-Unless a line names another run, every figure below comes from the CI run of commit bd06613 on a clean clone with an empty HOME, on 2026-12-25 ("CI run"). Its figures equal those of the CI run of commit b241deb (2026-12-24) except the lock bench's static error, which is now judged over cycles 100 to 164 (design notes, Lock bench). The line (dll_vcdl) is drawn and every transistor bench simulates its extraction. The other blocks are schematics with junction areas and estimated wire loads. A positive phase error means that tap 8 is late.
+The Results table comes from the CI run of commit 926648d on a clean clone with an empty HOME, on 2026-12-25, after the line was redrawn with its mirror column at the right end so that every tap has the same route (layout notes). Unless a line names another run, every other figure below comes from the CI run of commit bd06613 on the line as drawn before, with the mirror column between S4 and S5 ("CI run"). Between the two runs the static error without mismatch moved by at most 0.3 ps at every corner and the pump's net charge by at most 2.7 ps. Single mismatch samples moved by up to 11 ps and the worst DNL went from 0.225 to 0.250 LSB, while the worst samples stayed close (12.5 against 12.6 ps at tt, 17.0 against 18.9 at ss_cold, 14.3 against 13.7 at ss_hot). That is more than the drawing explains without mismatch, so the samples' draws probably fall on other devices once the extraction lists them in another order; this was not checked. The budget, tables and plots below were not remade from the new run. Its figures equal those of the CI run of commit b241deb (2026-12-24) except the lock bench's static error, which is now judged over cycles 100 to 164 (design notes, Lock bench). The line (dll_vcdl) is drawn and every transistor bench simulates its extraction. The other blocks are schematics with junction areas and estimated wire loads. A positive phase error means that tap 8 is late.
 
 ## Static phase error budget
 
@@ -77,24 +77,24 @@ Each row is the specification's, with the worst figure over the corners that it 
 |---|---|---|---|
 | function_tt | 0 errors at tt | 0 (16 codes, LOCK, tap-0 phase) | extracted |
 | function | 0 errors at every corner | 0 at every corner | extracted |
-| phase_error | at most 40 ps | 3.5 ps at tt, 7.1 at ss_cold, 0.2 at ss_hot, 1.0 at ff_cold, 15.9 at ff_hot | extracted |
-| phase_error_mismatch | at most 60 ps in the worst sample | 12.6 ps at tt, 18.9 at ss_cold, 13.7 at ss_hot (16 samples each) | extracted |
+| phase_error | at most 40 ps | 3.4 ps at tt, 7.2 at ss_cold, 0.5 at ss_hot, 1.0 at ff_cold, 15.7 at ff_hot | extracted |
+| phase_error_mismatch | at most 60 ps in the worst sample | 12.5 ps at tt, 17.0 at ss_cold, 14.3 at ss_hot (16 samples each) | extracted |
 | lock_time | at most 200 cycles | 37 to 50 | extracted |
-| startup | at most 200 cycles from a supply ramp | 37 to 50 | extracted |
-| tap_interval | 0.75 to 1.25 ns | 0.870 to 1.138 ns, 16 samples at ss_cold and ss_hot | extracted |
-| tap_lock | at most 60 cycles | 20 to 30 at ss_cold, 36 to 43 at ss_hot | extracted |
-| line_tap_interval (`signoff/vcdl.toml`) | 0.75 to 1.25 ns | 0.873 to 1.134 ns, 16 samples at ss_cold and ss_hot | extracted line alone |
-| vctrl_low, vctrl_high | 0.35 V to VDD - 0.35 V | 0.712 to 1.055 V (headroom to VDD at least 0.565 V) | extracted |
-| power | at most 0.9 mW at tt | 0.879 mW | extracted |
-| dnl | within ±0.3 LSB | -0.225 to +0.225 LSB, 16 samples at every corner | model |
-| inl | within ±0.5 LSB | -0.134 to +0.116 LSB, 16 samples at every corner | model |
-| model_lock_time | within 20% | 2.6% to 16.7% | model against extracted |
+| startup | at most 200 cycles from a supply ramp | 37 to 51 | extracted |
+| tap_interval | 0.75 to 1.25 ns | 0.874 to 1.140 ns, 16 samples at ss_cold and ss_hot | extracted |
+| tap_lock | at most 60 cycles | 20 to 32 at ss_cold, 28 to 45 at ss_hot | extracted |
+| line_tap_interval (`signoff/vcdl.toml`) | 0.75 to 1.25 ns | 0.876 to 1.124 ns, 16 samples at ss_cold and ss_hot | extracted line alone |
+| vctrl_low, vctrl_high | 0.35 V to VDD - 0.35 V | 0.711 to 1.054 V (headroom to VDD at least 0.566 V) | extracted |
+| power | at most 0.9 mW at tt | 0.878 mW | extracted |
+| dnl | within ±0.3 LSB | -0.217 to +0.250 LSB, 16 samples at every corner | model |
+| inl | within ±0.5 LSB | -0.137 to +0.113 LSB, 16 samples at every corner | model |
+| model_lock_time | within 20% | 2.0% to 16.7% | model against extracted |
 | ctrl_bench | 0 failures | 0 | RTL around the model |
 | ctrl_reset | 0 unknown outputs | 0 | RTL |
 | ctrl_route | 0 violations | 0 | routed netlist |
 | ctrl_setup_slack | at least 0 | 1.794 ns (slow) | routed netlist |
 | ctrl_hold_slack | at least 0 | 0.210 ns (fast) | routed netlist |
-| supply_step (stretch) | at most 300 ps | 44.8 ps at tt, 342.6 at ss_cold, 131.3 at ss_hot, 98.7 at ff_cold, 181.9 at ff_hot | extracted |
+| supply_step (stretch) | at most 300 ps | 44.9 ps at tt, 339.2 at ss_cold, 130.8 at ss_hot, 99.4 at ff_cold, 181.8 at ff_hot | extracted |
 | jitter (stretch, estimate from .noise) | at most 5 ps | 5.2 to 6.8 ps | extracted |
 
 The stretch rows are missed at ss_cold (supply_step) and at every corner (jitter). The rows of the project's own are in the README. Two of them are missed and stand in `signoff/pending` with their reasons: pump_charge at ss_cold and ff_hot, and pump_charge_sigma.

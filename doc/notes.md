@@ -532,6 +532,8 @@ Cuts tried against the 45 minutes on 2026-12-25, each a single run through `sign
 
 In the locked run at tt the phase latches and the decoder take 30% of the time (124 s against 178 s with them left out, a check only), and ngspice's model files load in 0.3 s, so what is left is device evaluation at about 4.3 Newton iterations a time point. With the lock bench's cut the spec group's work comes to about 24,600 CPU-seconds at the speeds of the run of commit b241deb, 51 minutes on eight cores, and no further cut was found that leaves every row's bench as strict and its figures where they are.
 
+The clean-clone CI run of commit 926648d (2026-12-25, empty HOME, nothing else of ours on the 8-core machine), whose only change to what CI simulates is the redrawn line (mirror column at the end), was green in 3711 s (62 minutes): 3543 s for the spec group of `signoff/dll.toml` and 51 s for its planted faults. The loop's decks took about a third longer than in the run of bd06613, summed from each run folder's deck to its log: locked 11,118 s against 8,378 s, lock 4,079 against 2,918, startup 3,595 against 2,642, supply_step 908 against 757, while the pump bench took 2,107 s against 2,207 (22,137 s over all decks against about 17,190). The line's extraction changed little (its wiring capacitance by under 1.2 fF a tap), so we take most of the difference to be the machine's own speed, as between the runs of b241deb and bd06613; it was not measured. The 45 minutes are missed again.
+
 The clean-clone CI run of commit 8681bdb (2026-12-25, empty HOME, nothing else of ours on the 8-core machine), which adds only documentation and the remade plots to bd06613, was green in 2855 s (48 minutes): 2749 s for the spec group of `signoff/dll.toml`, 31 s for its planted faults and 240 s for the spec group of `signoff/vcdl.toml` beside it, with every value in values.csv equal to that of the run of bd06613 below. This commit, which adds this paragraph alone, has had no CI run of its own.
 
 The clean-clone CI run of commit bd06613 (2026-12-25, empty HOME, nothing else of ours on the 8-core machine) was green in 2947 s (49 minutes): 2835 s for the spec group of `signoff/dll.toml` and 33 s for its planted faults, with `signoff/vcdl.toml` (236 s for its spec group) beside it. SIGNOFF OPEN for the loop (only pump_charge and pump_charge_sigma fail, both pending) and SIGNOFF PASS for the drawn line. Every figure equals that of the run of commit b241deb except the lock bench's static error (+3.49, +7.08, +0.18, +0.99 and +15.91 ps), and the new row phase_error_mismatch_ss reads 18.9 ps at ss_cold and 13.7 ps at ss_hot. The single-thread runs, read from the run folders as the time from each run's command file to its log's last write:
