@@ -2,7 +2,7 @@
 
 moccasin-taps is an eight-phase delay-locked loop for the column-parallel single-slope ADCs of a CMOS image sensor on SKY130. It locks eight current-starved stages to one period of the 125 MHz column counter clock, so the taps lie 1 ns apart, and one column's phase latches turn the comparator's stop edge into three fine bits below the counter.
 
-The Results table comes from the CI run of commit 926648d on a clean clone with an empty HOME, on 2026-12-25, after the line was redrawn with its mirror column at the right end so that every tap has the same route (layout notes). Unless a line names another run, every other figure below comes from the CI run of commit bd06613 on the line as drawn before, with the mirror column between S4 and S5 ("CI run"). Between the two runs the static error without mismatch moved by at most 0.3 ps at every corner and the pump's net charge by at most 2.7 ps. Single mismatch samples moved by up to 11 ps and the worst DNL went from 0.225 to 0.250 LSB, while the worst samples stayed close (12.5 against 12.6 ps at tt, 17.0 against 18.9 at ss_cold, 14.3 against 13.7 at ss_hot). That is more than the drawing explains without mismatch, so the samples' draws probably fall on other devices once the extraction lists them in another order; this was not checked. The budget, tables and plots below were not remade from the new run. Its figures equal those of the CI run of commit b241deb (2026-12-24) except the lock bench's static error, which is now judged over cycles 100 to 164 (design notes, Lock bench). The line (dll_vcdl) is drawn and every transistor bench simulates its extraction. The other blocks are schematics with junction areas and estimated wire loads. A positive phase error means that tap 8 is late.
+The Results table comes from the CI run of commit 926648d on a clean clone with an empty HOME, on 2026-12-25, after the line was redrawn with its mirror column at the right end so that every tap has the same route (layout notes). Unless a line names another run, every other figure below comes from the CI run of commit bd06613 on the line as drawn before, with the mirror column between S4 and S5 ("CI run"). Between the two runs the static error without mismatch moved by at most 0.3 ps at every corner and the pump's net charge by at most 2.7 ps. Single mismatch samples moved by up to 11 ps and the worst DNL went from 0.225 to 0.250 LSB, while the worst samples stayed close (12.5 against 12.6 ps at tt, 17.0 against 18.9 at ss_cold, 14.3 against 13.7 at ss_hot). That is more than the drawing explains without mismatch, so the samples' draws probably fall on other devices once the extraction lists them in another order; this was not checked. The budget and the other tables below were not remade from the new run; the plots were. Its figures equal those of the CI run of commit b241deb (2026-12-24) except the lock bench's static error, which is now judged over cycles 100 to 164 (design notes, Lock bench). The line (dll_vcdl) is drawn and every transistor bench simulates its extraction. The other blocks are schematics with junction areas and estimated wire loads. A positive phase error means that tap 8 is late.
 
 ## Static phase error budget
 
@@ -188,7 +188,7 @@ The relock deck (`make records`) locks dll_top from reset, stops REF for 1 us, a
 
 ## Plots
 
-`doc/plots.py` makes the first three plots from the CI run's folders (`python3 doc/plots.py build/signoff/dll/spec --source "CI run of commit bd06613"`), and `layout/plot.py` renders the layout picture from the GDS that `make layout` draws.
+`doc/plots.py` makes the first three plots from the folders of the CI run of commit 926648d (`python3 doc/plots.py build/signoff/dll/spec --source "CI run of commit 926648d"`), and `layout/plot.py` renders the layout picture from the GDS that `make layout` draws.
 
 ![Lock transient at the five corners](lock_transient.png)
 
