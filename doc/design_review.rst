@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The plan was reviewed before the first circuit was drawn, and a second reading of the plan added five cases. A review of the first circuit added findings 11 to 17, and a review of the drawn line findings 18 to 27. Finding 28 came from reading the power row against the IP it names. Each row gives the failing case, its severity, the fix or the reason for none, and the bench or run that covers it now. "Later" names the part that will cover it once it is built.
+The plan was reviewed before the first circuit was drawn, and a second reading of the plan added five cases. A review of the first circuit added findings 11 to 17, and a review of the drawn line findings 18 to 27. Finding 28 came from reading the power row against the IP it names, and finding 29 from reading the datasheet against the benches behind it. Each row gives the failing case, its severity, the fix or the reason for none, and the bench or run that covers it now. "Later" names the part that will cover it once it is built.
 
 Findings of the first review
 ----------------------------
@@ -219,3 +219,8 @@ Findings on the drawn line
      - high
      - A clock gate while locked. The lock bench adds the routed cells' supply at tt.
      - power in CI.
+   * - 29
+     - The datasheet gave each tap a plain 50 fF bus and the startup row no RESETB condition.
+     - medium
+     - Ports, Results and join table name the MIM bus, which follows its corner; RESETB held low while VDD ramps.
+     - Documents only.

@@ -30,6 +30,8 @@ The reference buffer's three inversions and the inverting S0 keep tap 0 in phase
 
 The figures come from the CI run of commit e2e56a4 on a clean clone with an empty HOME, on 2026-12-26 ("CI run" below). Every transient bench runs at trtol 2 with KLU (design notes). The line, dll_vcdl, is drawn and every bench simulates its extraction; the other blocks are schematics with junction areas and estimated routes. `doc/datasheet.md` opens with the static phase error budget and gives the ports, the model's agreement, the power by block, the code join and the plots.
 
+Every figure was measured with each tap's bus drawn as a 5 x 5 um cap_mim_m3_1, which is 50 fF at tt and follows the MIM corner. A bus that does not follow it, such as a fixed 50 fF, loads tap 0 more than the other taps at ss and less at ff, so there tap 8 settles later at ss and earlier at ff than these figures.
+
 | Row | Limit | Figure | Netlist | Run |
 |---|---|---|---|---|
 | function_tt | 0 errors | 0 (16 codes, LOCK, tap-0 phase) at tt | extracted line | CI run |
@@ -38,7 +40,7 @@ The figures come from the CI run of commit e2e56a4 on a clean clone with an empt
 | lock_time | at most 200 cycles | 37 to 50 over the corners | extracted line | CI run |
 | vctrl_low, vctrl_high | 0.35 V to VDD - 0.35 V | 0.71 to 1.05 V over the corners | extracted line | CI run |
 | power | at most 0.9 mW | 0.878 mW at tt, the whole IP locked: 0.871 mW for dll_core and the controller's output buffers, 0.007 mW for the routed controller's cells | extracted line, controller on the kit's cells | CI run |
-| startup | at most 200 cycles (the bench sees a lock up to about cycle 90) | 39 at tt, 48 at ss_cold, 37 at ss_hot, 43 at ff_cold, 51 at ff_hot | extracted line | CI run |
+| startup | at most 200 cycles from a supply ramp with RESETB held low until 100 ns after it (the bench sees a lock up to about cycle 90) | 39 at tt, 48 at ss_cold, 37 at ss_hot, 43 at ff_cold, 51 at ff_hot | extracted line | CI run |
 | phase_error_mismatch | at most 60 ps | worst of 16 samples 12.3 ps at tt (signed sigma 5.8), 17.0 at ss_cold (6.6), 14.4 at ss_hot (7.5) | extracted line | CI run |
 | tap_interval | 0.75 to 1.25 ns | 0.874 to 1.139 ns over 16 samples at ss_cold and ss_hot | extracted line | CI run |
 | tap_lock | at most 60 cycles | 20 to 32 cycles over 16 samples at ss_cold, 28 to 42 at ss_hot | extracted line | CI run |

@@ -60,9 +60,9 @@ The rising and falling stage delays part with the corner. That imbalance moves e
 | Port | Direction | Description |
 |---|---|---|
 | REF | in | 125 MHz reference, 100 ps edges, 45 to 55% duty, through 50 Ohm |
-| RESETB | in | asynchronous reset, active low |
+| RESETB | in | asynchronous reset, active low. Hold it low while VDD ramps and release it once VDD is within range, because the controller has no power-on reset. |
 | STOP | in | column comparator stop edge, rising |
-| TAP1 to TAP8 | out | taps 1 ns apart, each loaded by one column latch and 50 fF of bus, odd taps inverted |
+| TAP1 to TAP8 | out | taps 1 ns apart, each loaded by one column latch and a 50 fF bus drawn as a 5 x 5 um cap_mim_m3_1, like the tap-0 dummy, so the bus follows the MIM corner; odd taps inverted |
 | LOCK | out | high while the controller sees lock |
 | CODE0 to CODE2 | out | fine code of the last STOP edge, valid 2 ns after it |
 | VDD, VSS | supply | 1.62 to 1.98 V, -20 to 85 C |
@@ -70,6 +70,8 @@ The rising and falling stage delays part with the corner. That imbalance moves e
 Code k means that the stop edge fell after tap k and before tap k+1 of the same REF cycle, with tap 8 standing for tap 0 of the next cycle.
 
 ## Results
+
+Every figure was measured with each tap's bus drawn as a 5 x 5 um cap_mim_m3_1, which is 50 fF at tt and follows the MIM corner. A bus that does not follow it, such as a fixed 50 fF, loads tap 0 more than the other taps at ss and less at ff, so there tap 8 settles later at ss and earlier at ff than these figures.
 
 Each row is the specification's, with the worst figure over the corners that it runs at. "Extracted" means the whole circuit on transistors with the line from its extraction, and "model" means the real-number model with its tables from block simulations of the extracted line at the same corner and sample.
 
@@ -80,7 +82,7 @@ Each row is the specification's, with the worst figure over the corners that it 
 | phase_error | at most 40 ps | 3.6 ps at tt, 7.0 at ss_cold, 0.1 at ss_hot, 0.8 at ff_cold, 16.6 at ff_hot | extracted |
 | phase_error_mismatch | at most 60 ps in the worst sample | 12.3 ps at tt, 17.0 at ss_cold, 14.4 at ss_hot (16 samples each) | extracted |
 | lock_time | at most 200 cycles | 37 to 50 | extracted |
-| startup | at most 200 cycles from a supply ramp | 37 to 51 | extracted |
+| startup | at most 200 cycles from a supply ramp with RESETB held low until 100 ns after it | 37 to 51 | extracted |
 | tap_interval | 0.75 to 1.25 ns | 0.874 to 1.139 ns, 16 samples at ss_cold and ss_hot | extracted |
 | tap_lock | at most 60 cycles | 20 to 32 at ss_cold, 28 to 42 at ss_hot | extracted |
 | line_tap_interval (`signoff/vcdl.toml`) | 0.75 to 1.25 ns | 0.876 to 1.124 ns, 16 samples at ss_cold and ss_hot | extracted line alone |
@@ -167,7 +169,7 @@ Both the count and the copy must be valid at most 1.0 ns after their REF edges. 
 | ff_cold | 0.856 to 0.936 ns | 0.408 to 2.464 ns | -1.998 to +1.889 ns | -1.599 to +1.482 ns |
 | ff_hot | 0.789 to 0.839 ns | 0.355 to 2.442 ns | -2.037 to +1.850 ns | -1.642 to +1.449 ns |
 
-Each window is the narrowest over the 16 samples of its corner. A negative delay means that the step may come that much before its REF edge. The tightest is the copy's at ff_hot, 1.45 ns, against the 1.0 ns allowed.
+Each window is the narrowest over the 16 samples of its corner. The REF-to-tap-0 offsets were measured with each tap's bus as a 5 x 5 um cap_mim_m3_1, as in the Results, and hold only for a bus that follows the MIM corner. A negative delay means that the step may come that much before its REF edge. The tightest is the copy's at ff_hot, 1.45 ns, against the 1.0 ns allowed.
 
 ## Lock controller
 

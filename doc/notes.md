@@ -231,6 +231,12 @@ Each note is a failure met while bringing the circuit up, first at typical and t
 - Checked outside CI: the old and the new RTL gave the same outputs in every cycle of a random Icarus run of 400,000 cycles, 193,719 of them locked, with random decisions, slips and resets (not kept). ctrl_bench, ctrl_reset and the stock flow pass (worst slack 0.426 ns setup at the slow corner, on the half-cycle path from the falling-edge capture to the gate, and 0.190 ns hold at the fast one).
 - The pump bench's net charge at tt moved from -8.3 ps (CI run of commit 926648d) to -11.1 ps (CI run of commit e2e56a4), past the ±10 ps of the project's own row pump_charge, which was met there. Single runs at tt on commit e2e56a4 with the clock load on `clk_ctrl` in the pump bench at 0, 14.5, 22 and 45 fF read -8.2, -11.1, -6.3 and -9.8 ps, with the old clkbuf_4 and 20 fF -8.3 ps (runs of 2026-12-26 through `signoff sim`, scratch copies of pump_blocks.spice, not kept). The figure does not move in step with the load, so the bench scatters by about 3 ps with changes that small, on top of its own trtol sensitivity (Pump benches that did not predict the loop). The load stays at the routed 14.5 fF, and the row stays pending.
 
+## The datasheet promised more than its benches showed
+
+- Seen on reading the datasheet against the decks: the Ports table gave each TAP "50 fF of bus", while every transistor bench hangs a 5 x 5 um cap_mim_m3_1 on TAP1 to TAP8, the device of the tap-0 dummy inside dll_core. That bus is 50 fF at tt and follows the MIM corner. With a fixed 50 fF, tap 0 keeps its MIM dummy and is loaded more than the other taps at ss and less at ff, so tap 8 settles later at ss and earlier at ff than the tables give, and the ss margins shown are not a user's. No run with a fixed bus was made here. The startup row read "from a supply ramp", while the startup bench holds RESETB low until 100 ns after the ramp, and the controller has no power-on reset.
+- Cause: the documents named the bus's value at tt and the startup row's event, not the conditions of the benches behind them.
+- Fix: the Ports table names the bus as drawn and says that it follows the MIM corner, and says that RESETB must be held low while VDD ramps. The Results of the datasheet and the README open with the bus condition, the join table's REF-to-tap-0 offsets carry it too, and both startup rows give RESETB's hold. The circuit and the benches are unchanged.
+
 # Recorded runs
 
 These runs stand outside CI. `make records` runs them through `signoff sim` on the configuration `bench/records/records.toml`, which adds their benches to the project's own, and `make crossings` runs the blocks' shortest benches at the crossing corners of `bench/records/crossings.toml`. Each section names its runs and the cells they used. The decks with the controller (the duty, slip-set and relock decks) now run at xtrtol 2 with KLU like the lock bench, but the figures below from them were read at trtol 1 unless a section says otherwise. The floor, sampler and power decks, which have no loop, still run at trtol 7.
