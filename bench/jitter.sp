@@ -4,7 +4,7 @@ jitter: tap 8 rms jitter estimate from .noise of the line, each stage held at it
 vdd VDD 0 {vdd}
 
 * TAP LOADS
-* one phase latch with its clock tied low, the 50 fF bus and the core's wire estimate
+* one phase latch with its clock tied low, the bus (a 5 x 5 um MIM, 53 fF at tt) and the core's wire estimate
 .subckt jit_tapload tap VDD VSS
 xlatch tap VSS q qb VDD VSS dll_latch
 xbus   tap VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5

@@ -41,7 +41,7 @@ cwvbn vbn 0 5f
 xpfd tap0 tap8 0 up_b dn slip ref_buf fb_buf clk_ctrl VDD 0 dll_pfd
 
 * TAP LOADS
-* one phase latch with its clock tied low, the 50 fF bus and the estimated
+* one phase latch with its clock tied low, the bus (a 5 x 5 um MIM, 53 fF at tt) and the estimated
 * route to them outside the line
 .include {root}/bench/tap_load.spice
 {loads}

@@ -29,7 +29,7 @@ xclkload clk_ctrl 0 dll_ctrl_clock_load
 xlate_load late 0 0 VDD VDD late_in sky130_fd_sc_hd__inv_1
 xslip_load slip 0 0 VDD VDD slip_in sky130_fd_sc_hd__inv_1
 
-* TAP BUSES, 50 fF EACH
+* TAP BUSES, EACH A 5 x 5 um MIM: 53 fF AT tt, 61 AT ss, 45 AT ff
 xbus1 TAP1 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xbus2 TAP2 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xbus3 TAP3 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5

@@ -21,7 +21,7 @@ vstop STOP 0 0
 * DEVICE UNDER TEST
 xdut REF RESETB STOP TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 LOCK CODE0 CODE1 CODE2 VDD 0 dll_top
 
-* TAP BUSES, 50 fF EACH
+* TAP BUSES, EACH A 5 x 5 um MIM: 53 fF AT tt, 61 AT ss, 45 AT ff
 xbus1 TAP1 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xbus2 TAP2 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xbus3 TAP3 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5

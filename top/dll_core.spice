@@ -35,7 +35,7 @@ xdecoder qb1 q2 qb3 q4 qb5 q6 qb7 q8 CODE0 CODE1 CODE2 VDD VSS dll_decoder
 
 * TAP-0 DUMMIES
 * Tap 0 sees the latch input and the bus that taps 1 to 8 see outside, drawn
-* here as a 5 x 5 um MIM (50 fF at tt); the outside bus must follow the MIM
+* here as a 5 x 5 um MIM (53 fF at tt); the outside bus must follow the MIM
 * corner too, or tap 0 is loaded unlike the other taps at ss and ff.
 * The dummy latch's clock is tied low, so it never toggles.
 xlatch0 tap0 VSS q0 qb0 VDD VSS dll_latch

@@ -30,7 +30,7 @@ The reference buffer's three inversions and the inverting S0 keep tap 0 in phase
 
 The figures come from the CI run of commit e2e56a4 on a clean clone with an empty HOME, on 2026-12-26 ("CI run" below). Every transient bench runs at trtol 2 with KLU (design notes). The line, dll_vcdl, is drawn and every bench simulates its extraction; the other blocks are schematics with junction areas and estimated routes. `doc/datasheet.md` opens with the static phase error budget and gives the ports, the model's agreement, the power by block, the code join and the plots.
 
-Every figure was measured with each tap's bus drawn as a 5 x 5 um cap_mim_m3_1, which is 50 fF at tt and follows the MIM corner. A bus that does not follow it, such as a fixed 50 fF, loads tap 0 more than the other taps at ss and less at ff, so there tap 8 settles later at ss and earlier at ff than these figures.
+Every figure was measured with each tap's bus drawn as a 5 x 5 um cap_mim_m3_1, which is 53 fF at tt, 61 fF at ss and 45 fF at ff, following the MIM corner. A bus that does not follow it, such as a fixed 50 fF, loads tap 0 more than the other taps at ss and less at ff, so there tap 8 settles later at ss and earlier at ff than these figures.
 
 | Row | Limit | Figure | Netlist | Run |
 |---|---|---|---|---|

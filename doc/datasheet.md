@@ -62,7 +62,7 @@ The rising and falling stage delays part with the corner. That imbalance moves e
 | REF | in | 125 MHz reference, 100 ps edges, 45 to 55% duty, through 50 Ohm |
 | RESETB | in | asynchronous reset, active low. Hold it low while VDD ramps and release it once VDD is within range, because the controller has no power-on reset. |
 | STOP | in | column comparator stop edge, rising |
-| TAP1 to TAP8 | out | taps 1 ns apart, each loaded by one column latch and a 50 fF bus drawn as a 5 x 5 um cap_mim_m3_1, like the tap-0 dummy, so the bus follows the MIM corner; odd taps inverted |
+| TAP1 to TAP8 | out | taps 1 ns apart, each loaded by one column latch and the specification's 50 fF bus, drawn in every bench as a 5 x 5 um cap_mim_m3_1 (53 fF at tt) like the tap-0 dummy, so the bus follows the MIM corner; odd taps inverted |
 | LOCK | out | high while the controller sees lock |
 | CODE0 to CODE2 | out | fine code of the last STOP edge, valid 2 ns after it |
 | VDD, VSS | supply | 1.62 to 1.98 V, -20 to 85 C |
@@ -71,7 +71,7 @@ Code k means that the stop edge fell after tap k and before tap k+1 of the same 
 
 ## Results
 
-Every figure was measured with each tap's bus drawn as a 5 x 5 um cap_mim_m3_1, which is 50 fF at tt and follows the MIM corner. A bus that does not follow it, such as a fixed 50 fF, loads tap 0 more than the other taps at ss and less at ff, so there tap 8 settles later at ss and earlier at ff than these figures.
+Every figure was measured with each tap's bus drawn as a 5 x 5 um cap_mim_m3_1, which is 53 fF at tt, 61 fF at ss and 45 fF at ff, following the MIM corner. A bus that does not follow it, such as a fixed 50 fF, loads tap 0 more than the other taps at ss and less at ff, so there tap 8 settles later at ss and earlier at ff than these figures.
 
 Each row is the specification's, with the worst figure over the corners that it runs at. "Extracted" means the whole circuit on transistors with the line from its extraction, and "model" means the real-number model with its tables from block simulations of the extracted line at the same corner and sample.
 

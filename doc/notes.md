@@ -233,7 +233,7 @@ Each note is a failure met while bringing the circuit up, first at typical and t
 
 ## The datasheet promised more than its benches showed
 
-- Seen on reading the datasheet against the decks: the Ports table gave each TAP "50 fF of bus", while every transistor bench hangs a 5 x 5 um cap_mim_m3_1 on TAP1 to TAP8, the device of the tap-0 dummy inside dll_core. That bus is 50 fF at tt and follows the MIM corner. With a fixed 50 fF, tap 0 keeps its MIM dummy and is loaded more than the other taps at ss and less at ff, so tap 8 settles later at ss and earlier at ff than the tables give, and the ss margins shown are not a user's. No run with a fixed bus was made here. The startup row read "from a supply ramp", while the startup bench holds RESETB low until 100 ns after the ramp, and the controller has no power-on reset.
+- Seen on reading the datasheet against the decks: the Ports table gave each TAP "50 fF of bus", while every transistor bench hangs a 5 x 5 um cap_mim_m3_1 on TAP1 to TAP8, the device of the tap-0 dummy inside dll_core. That bus follows the MIM corner: the kit's model gives the 5 x 5 um device 53.0 fF at tt, 61.3 fF with ss_cold's cap_high and 45.5 fF with ff_hot's cap_low (ac at 1 MHz and 0.9 V on the corner files that signoff writes, runs of 2026-12-26, not kept). With a fixed 50 fF, tap 0 keeps its MIM dummy and is loaded more than the other taps at ss and less at ff, so tap 8 settles later at ss and earlier at ff than the tables give, and the ss margins shown are not a user's. No run with a fixed bus was made here. The startup row read "from a supply ramp", while the startup bench holds RESETB low until 100 ns after the ramp, and the controller has no power-on reset.
 - Cause: the documents named the bus's value at tt and the startup row's event, not the conditions of the benches behind them.
 - Fix: the Ports table names the bus as drawn and says that it follows the MIM corner, and says that RESETB must be held low while VDD ramps. The Results of the datasheet and the README open with the bus condition, the join table's REF-to-tap-0 offsets carry it too, and both startup rows give RESETB's hold. The circuit and the benches are unchanged.
 

@@ -45,7 +45,7 @@ Magic also books the whole p+ area on VDD (222 um^2 and 1,582 um) on one source 
 
 ## Trim bench
 
-The row line_tap_interval runs `bench/line.py` once for each corner and sample. It drives clkin from a 125 MHz, 50 Ohm source with 100 ps edges through dll_refbuf, loads every tap with a dll_latch input, a 50 fF cap_mim_m3_1 bus and 8 fF of route, and hangs the disarmed dll_pfd on taps 0 and 8 and the idle dll_cp on vbp and vbn. One ngspice session trims vctrl in at most eight runs, each altering vctrl in place, which keeps the sample's mismatch. Each run holds the bias at its operating point for that vctrl and traces REF's fourth rising edge through the line at VDD/2. vctrl steps along a straight 1/delay through 0.33 V until two runs have traced the whole line, and then takes secant steps in 1/delay, kept inside the bracket found so far. The trim ends when tap 8 follows tap 0 by one period within 1 ps, and the script prints the eight intervals, the line delay and vctrl of that run. It exits non-zero on any ngspice error, on a run that traces fewer than two stages, on a run that ends early, and when eight runs do not land the line.
+The row line_tap_interval runs `bench/line.py` once for each corner and sample. It drives clkin from a 125 MHz, 50 Ohm source with 100 ps edges through dll_refbuf, loads every tap with a dll_latch input, a 5 x 5 um cap_mim_m3_1 bus (53 fF at tt) and 8 fF of route, and hangs the disarmed dll_pfd on taps 0 and 8 and the idle dll_cp on vbp and vbn. One ngspice session trims vctrl in at most eight runs, each altering vctrl in place, which keeps the sample's mismatch. Each run holds the bias at its operating point for that vctrl and traces REF's fourth rising edge through the line at VDD/2. vctrl steps along a straight 1/delay through 0.33 V until two runs have traced the whole line, and then takes secant steps in 1/delay, kept inside the bracket found so far. The trim ends when tap 8 follows tap 0 by one period within 1 ps, and the script prints the eight intervals, the line delay and vctrl of that run. It exits non-zero on any ngspice error, on a run that traces fewer than two stages, on a run that ends early, and when eight runs do not land the line.
 
 ## Sign-off
 
