@@ -560,7 +560,7 @@ Cuts tried against the 45 minutes on 2026-12-25, each a single run through `sign
 
 In the locked run at tt the phase latches and the decoder take 30% of the time (124 s against 178 s with them left out, a check only), and ngspice's model files load in 0.3 s, so what is left is device evaluation at about 4.3 Newton iterations a time point. With the lock bench's cut the spec group's work comes to about 24,600 CPU-seconds at the speeds of the run of commit b241deb, 51 minutes on eight cores, and no further cut was found that leaves every row's bench as strict and its figures where they are.
 
-The clean-clone CI run of commit 60e6387, whose changes to e2e56a4's circuit and benches are none, was green in 4816 s (80 minutes) on 2026-12-26 with an empty HOME and nothing else of ours on the 8-core machine: 4641 s for the spec group of `signoff/dll.toml` and 63 s for its planted faults, 475 s for the spec group of `signoff/vcdl.toml` beside it, with every figure as in the run of e2e56a4 (power 0.878 mW). The landing run of commit f1cd2f3 took 5574 s, on a machine whose load was not recorded. A second clean-clone run, of commit a020d1e, which adds to it only the record of that run in these notes and in the pending ci_time row, was green in 3265 s (54 minutes) the same day under the same conditions, with the same figure in every row of values.csv: 3140 s for the spec group of the loop and 285 s for that of the line. The same benches thus took 3265 to 4816 s on this machine, so its speed from run to run, not measured further, moves CI's time by up to half.
+The clean-clone CI run of commit 60e6387, whose changes to e2e56a4's circuit and benches are none, was green in 4816 s (80 minutes) on 2026-12-26 with an empty HOME and nothing else of ours on the 8-core machine: 4641 s for the spec group of `signoff/dll.toml` and 63 s for its planted faults, 475 s for the spec group of `signoff/vcdl.toml` beside it, with every figure as in the run of e2e56a4 (power 0.878 mW). The landing run of commit f1cd2f3 took 5574 s, on a machine whose load was not recorded. A second clean-clone run, of commit a020d1e, which adds to it only the record of that run in these notes and in the pending ci_time row, was green in 3265 s (54 minutes) the same day under the same conditions, with the same figure in every row of values.csv: 3140 s for the spec group of the loop and 285 s for that of the line. A third, of commit da5f581, which changes only comments and documents, was green in 3188 s (53 minutes) the same day under the same conditions, again with the same figure in every row: 3064 s for the spec group of the loop, 50 s for its planted faults and 239 s for the line's spec group. The same benches thus took 3188 to 4816 s on this machine, so its speed from run to run, not measured further, moves CI's time by up to half.
 
 The clean-clone CI run of commit e2e56a4 (2026-12-26, empty HOME, nothing else of ours on the 8-core machine) was green in 4347 s (72 minutes): 4198 s for the spec group of `signoff/dll.toml` and 62 s for its planted faults, with `signoff/vcdl.toml` (321 s for its spec group) beside it. SIGNOFF OPEN for the loop (only the pending pump_charge and pump_charge_sigma fail) and SIGNOFF PASS for the drawn line. The single-thread runs, read from the run folders as the time from each run's command file to its last write:
 
